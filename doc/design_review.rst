@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn. Reviewers worked concrete cases
+through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and the
+CPU time of the longest run) and reported faults with a failing case. A second reading of the plan
+added cases R1 to R4. The table keeps each finding, the fix that the design carries and the bench or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 100 ns phase delay and a 50 ns hold pulse built from delay cells need about 270 cells, which
+       leak several hundred nA at the fast hot corner and add 2000 transistors to the channel.
+     - serious
+     - Phases are ordered by logic, each edge waiting for the driven line of the edge before it. The
+       hold pulse comes from a short one-shot. The clock generator holds at most 20 cells.
+     - ``powerdown`` at fast_hot; ``channel`` prints the phase gaps; CPU time of ``channel`` in the
+       CI log
+   * - DR2
+     - A common-mode loop sensing the held outputs sees only vcm, because the reset switch restores X
+       every period, so a small current mismatch drives aop and aon into a rail.
+     - serious
+     - The CMFB senses aop and aon.
+     - ``cmfb_loop``; ``channel`` prints the common mode of aop and aon
+   * - DR3
+     - During the hold pulse X sees C_cds in series with C_L, so the settling factor a is about 0.26 and
+       valid at count 5 rose with a 7% error, on the edge that starts a transfer.
+     - serious
+     - C_cds and C_hold are sized by the series formula. N_V is 6, and valid is registered on the
+       falling clock edge.
+     - ``wakeup``; ``channel`` prints the held output's error when valid rises
+   * - DR4
+     - Low-frequency current noise of sources, sinks and tails is integrated over the window and is
+       not cancelled by the difference of two samples.
+     - serious
+     - The noise estimate folds the whole .noise spectrum of aop and aon through the window weighting
+       and the sampling, adds kT/C, and divides by the gain of the same run. The servo holds a loop
+       gain of at least 10 at 1 kHz.
+     - ``noise`` (prints the baseband share); ``dc_loop`` prints the loop gain at 1 kHz
+   * - DR5
+     - The kit's Liberty stops at fast -40 C, and flip-flop leakage scaled to fast_hot can exceed the
+       power-down limit by itself.
+     - serious
+     - The sequencer sits on a gated rail behind a PMOS header, with always-on clamps on its outputs
+       and its reset held until the rail is up. Cell leakage at fast_hot is simulated from the kit's
+       cell netlists.
+     - ``powerdown`` at fast_hot; ``wakeup`` from the gated state
+   * - DR6
+     - The servo drives C_L + C_cds while R is closed and C_L alone while it is open, so a loop sized for
+       one state loses 15 to 28 degrees of margin in the other, more at fast_hot.
+     - serious
+     - The servo pair is degenerated with rhigh matched to the low-pass resistors, and the loop is
+       sized at the heavier load.
+     - ``dc_loop`` with R closed and open, low-pass in place and bypassed
+   * - DR7
+     - Minimum-size switches have R_on of 10 to 15 Mohm at slow_cold and mid-rail, so X never resets.
+     - serious
+     - Chopper, R and H are long-channel transmission gates.
+     - ``gain`` and ``channel`` at slow_cold; ``offset``
+   * - DR8
+     - The held outputs float for most of the period, so 1 fF of unequal coupling from a phase line is
+       a 31 uV tone at the input.
+     - minor
+     - The CDS schematic carries coupling from the phase lines to X and to the outputs, unequal by
+       0.3 fF between the sides, so that the tone row sees it.
+     - ``offset`` (tone)
+   * - DR9
+     - The gain formula G = G_m t_w / C_L ignores the C_s high-pass and the net window.
+     - minor
+     - Gain is taken from a transient in the same run.
+     - ``gain``, ``channel``, ``noise``
+   * - DR10
+     - 120 sampled runs do not fit the CI time.
+     - minor
+     - One full-channel transient lasts at most 50 us of simulated time; planted circuit faults aim at
+       single-run rows.
+     - CI wall time

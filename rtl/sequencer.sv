@@ -1,0 +1,49 @@
+module sequencer #(
+  parameter int N_B = 2,
+  parameter int N_V = 6
+) (
+  input  logic clk,
+  input  logic rst_n,
+  output logic cds_hold,
+  output logic lpf_bypass,
+  output logic valid
+);
+
+  localparam int WIDTH = $clog2(N_V + 1);
+
+  // reset synchroniser
+  logic [1:0] sync;
+  logic       run_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= '0;
+    else        sync <= {sync[0], 1'b1};
+
+  assign run_n = sync[1];
+
+  // edge counter, saturates at N_V
+  logic [WIDTH-1:0] count;
+  logic [WIDTH-1:0] count_next;
+  logic             bypass;
+
+  assign count_next = (count == WIDTH'(N_V)) ? count : count + 1'b1;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      count  <= '0;
+      bypass <= 1'b1;
+    end else begin
+      count  <= count_next;
+      bypass <= (count_next < WIDTH'(N_B));
+    end
+
+  // valid is taken on the falling edge so that it never moves during a hold transfer
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) valid <= 1'b0;
+    else        valid <= (count == WIDTH'(N_V));
+
+  // the CDS reset ends with the synchroniser, so the fast servo settles with R switching before the bypass ends
+  assign cds_hold   = !run_n;
+  assign lpf_bypass = bypass;
+
+endmodule
