@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: build sim-typ wake test pytest signoff clean
+.PHONY: build sim-typ wake leakage test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -20,6 +20,9 @@ sim-typ: build
 
 wake: build
 	signoff sim signoff/fosse_chop.toml wakeup --corner typ
+
+leakage:
+	signoff sim signoff/fosse_chop.toml cell_leakage --corner fast_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,12 @@
-* bench fixture shared by the transient channel benches: supplies, shunt, clock, pd, iref and loads
-* the shunt current source is written by each bench between vicm_node and shunt_p
+* channel fixture; each bench adds the shunt current from vicm_node to shunt_p
 
-vdd vdd 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
+* the supplies and the input common mode ramp up over 2 us with pd high, as at power-up; faster ramps
+* stopped ngspice at slow_cold while the logic resolved at half supply
+vdd vdd 0 pwl(0 0 2u {vdd})
+vdd_bench vdd_bench 0 pwl(0 0 2u {vdd})
 
 * shunt model at the input common mode, 100 ohm to each input
-vicm vicm_node 0 {vicm}
+vicm vicm_node 0 pwl(0 0 2u {vicm})
 rshunt shunt_p vicm_node 1m
 rsource_p shunt_p inp 100
 rsource_n vicm_node inn 100
@@ -13,7 +14,7 @@ rsource_n vicm_node inn 100
 * clock and power-down through kit buffers; each bench sets the release time
 vclk clk_source 0 pulse(0 {vdd} 1u 100p 100p 999.9n 2u)
 xclk_buffer clk clk_source vdd_bench 0 sg13g2_buf_2
-vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 100p} 0)
+vpd pd_source 0 pwl(0 0 2u {vdd} {release} {vdd} {release + 100p} 0)
 xpd_buffer pd pd_source vdd_bench 0 sg13g2_buf_2
 
 * 5 uA reference from a PMOS mirror, off in power-down; the mirror gives the pin a real compliance

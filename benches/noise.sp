@@ -7,16 +7,18 @@ fosse-chop noise bench
 ishunt vicm_node shunt_p pwl(0 1 36u 1 36.1u -1 50u -1)
 
 * static copy as in the CDS window: chopper in phi1, R and H open, servo in place
+* it has a supply of its own, since the fixture's supplies ramp from 0 and .noise takes the values at t = 0
+vdd_static vdd_static 0 {vdd}
 vicm_static vicm_static 0 {vicm}
 vdiff_static vicm_static diff_static dc 0 ac 1
 rsource_static_p diff_static inp_static 100
 rsource_static_n vicm_static inn_static 100
-iref_static vdd iref_static dc 5u
-xchopper_static inp_static inn_static ap_static an_static vdd 0 0 vdd vdd 0 chopper
-xcore_static ap_static an_static aop_static aon_static vcm_static 0 vdd 0 vdd
-+ vbn_static vbp_static vpc_static vnc_static vdd 0 core
-xbias_static iref_static 0 vdd vcm_static vbn_static vbp_static vpc_static vnc_static vdd 0 bias
-xcds_static aop_static aon_static outn_static outp_static vcm_static 0 vdd 0 vdd vdd 0 cds
+iref_static vdd_static iref_static dc 5u
+xchopper_static inp_static inn_static ap_static an_static vdd_static 0 0 vdd_static vdd_static 0 chopper
+xcore_static ap_static an_static aop_static aon_static vcm_static 0 vdd_static 0 vdd_static
++ vbn_static vbp_static vpc_static vnc_static vdd_static 0 core
+xbias_static iref_static 0 vdd_static vcm_static vbn_static vbp_static vpc_static vnc_static vdd_static 0 bias
+xcds_static aop_static aon_static outn_static outp_static vcm_static 0 vdd_static 0 vdd_static vdd_static 0 cds
 xload_static_p outp_static 0 cap_cmim w=11.5u l=11.5u
 xload_static_n outn_static 0 cap_cmim w=11.5u l=11.5u
 

@@ -45,7 +45,7 @@ xkhxn h xn cparasitic c=2f
 xkhbxn h_b xn cparasitic c=2f
 
 * clock coupling onto the outputs
-* The extra 0.3f from r onto outp stands for routing mismatch. The r line toggles while
+* the extra 0.3f from r onto outp stands for routing mismatch. The r line toggles while
 * the outputs hold, so this term sets the tone at the chopper frequency.
 xkrop r outp cparasitic c=1.3f
 xkrbop r_b outp cparasitic c=1f

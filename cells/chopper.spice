@@ -1,6 +1,6 @@
 .subckt chopper inp inn ap an phi1 phi1_b phi2 phi2_b vdd vss
 
-* Fingers are kept at 5u because a single wide finger models far weaker than its
+* fingers are kept at 5u because a single wide finger models far weaker than its
 * width suggests (a 24u pmos finger conducts less than a 16u one).
 
 * straight path on phi1

@@ -83,3 +83,32 @@ run that covers it.
      - One full-channel transient lasts at most 50 us of simulated time; planted circuit faults aim at
        single-run rows.
      - CI wall time
+   * - R1
+     - The servo re-centres after the bypass ends, because R starts to switch at the same moment, so
+       the held output is not within 1% at 20 us.
+     - serious
+     - Held for the plan (wake-up 28 us at typ). The CDS reset now ends with the reset synchroniser,
+       so R switches while the servo is still bypassed, and the wake-up bench runs 60 us and fails
+       when its last five samples still move by more than 0.25%. valid still rises with a 1.05%
+       error at full scale, which stays an open item.
+     - ``wakeup``; ``channel`` prints the error when valid rises
+   * - R2
+     - Without a real hold capacitor the held node is the 200 fF load alone, and 0.3 fF of unequal
+       coupling from the R line gives a tone above the limit.
+     - serious
+     - Held for the plan. cds carries a 0.4 pF C_hold, so C_ht is about 0.6 pF and a is 0.25.
+     - ``offset`` (tone); block bench of cds (a = 0.252 at typ)
+   * - R3
+     - A noise figure taken as a band average lets excess flicker at 1 kHz pass.
+     - serious
+     - Held for the plan. The estimate sums the folded spectrum at 1 kHz and at every alias
+       1 kHz + k f_ch, weighted by 4 sin^2(pi f t_w), and adds the kT/C density. The servo's loop gain
+       at 1 kHz is printed by ``dc_loop``.
+     - ``noise``; ``dc_loop``
+   * - R4
+     - A noise bench with R closed loads the amplifier with C_L + C_cds and understates the window
+       noise 2.5 times.
+     - serious
+     - Held for the plan. The static copy runs with R and H open, and X and the held outputs get
+       their DC level from a 1 Tohm shunt on every node.
+     - ``noise``

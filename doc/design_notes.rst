@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut of the channel was brought up at the typical corner,
+with its cause and the fix that the netlists now carry. Figures are from schematic runs.
+
+Chopper
+-------
+
+Gates of 3/1 um had 3.4 kohm of on resistance at typ
+   A 3 um wide gate at L = 1 um cannot reach the 1 kohm noise budget. The gates are 15/0.5 um for
+   both devices, where V_T is already low, which gives 406 ohm at typ and 1.2 kohm at slow_hot.
+
+A single 24 um PMOS finger conducted less than a 16 um one
+   The kit's model loses drive on very wide single fingers. Every device over 5 um is drawn as
+   5 um fingers.
+
+Unequal NMOS and PMOS widths left 21 mV spikes on ap
+   The overlap charge of the two halves does not cancel on complementary edges. Both halves now
+   have equal widths, and the spike is 0.37 mV at typ.
+
+CDS
+---
+
+The held outputs moved 7.3 mV in common mode at each hold pulse
+   The hold gate dumps half its channel charge onto 0.6 pF. Half-width shorted dummies on the
+   output side bring this to 0.86 mV.
+
+Core and bias
+-------------
+
+The core currents were near zero at the first operating point
+   The vbn line of the bias block was never joined to the iref diode. A short series switch
+   (gate pd_b) now joins them and also isolates the pin in power-down.
+
+The PMOS sources ran in triode
+   The PMOS cascode bias was too high, so the folding nodes sat 0.15 V below vdd. The vpc diode
+   was narrowed and the source devices widened.
+
+The servo loop gain at 1 kHz was 12 dB
+   The output resistance was about 3 Mohm, because the Early voltage of the kit's NMOS is only
+   1.4 to 2.7 V even at L = 2 to 8 um. Cascodes, sinks and the input pair were lengthened, the
+   folded current cut from 6.5 to 4 uA and the servo degeneration halved. The loop gain at 1 kHz
+   is now 25 dB at typ.
+
+The window gain was 34.7 dB with C_s = 60 pF and C_L = 3 pF
+   The source resistance and the pair's 2/gm slow the C_s high-pass, and the output nodes carry
+   parasitic capacitance. C_s is 66 pF and C_L 2.7 pF.
+
+vcm started at 1.25 V after power-down and took tens of us to settle
+   In power-down the divider is off and vcm floats, and the planned 3.3 Mohm divider with the
+   CDS capacitors on it has a time constant of about 23 us. The divider is now 50 kohm a side
+   (12 uA at 1.2 V), which settles vcm within 2 us of release.
+
+Clock generator and sequencer
+-----------------------------
+
+Delay cells are only 0.3 to 0.45 ns each
+   No short chain gives the hold pulse or the non-overlap gap. The hold pulse comes from an
+   rhigh and MIM one-shot with a sense stage whose threshold tracks the resistor spread, and the
+   gap from two slow MOS stages.
+
+Inverter drivers on the parked phase lines would leak about 200 nA at fast_hot
+   Each gate of the clock generator is arranged so that it sits in its stacked-off state in
+   power-down (NAND inputs low, NOR inputs high), and long NMOS in the one-shot have a short
+   footer switched off by pd_b.
+
+lpf_bypass dropped for 0.5 ns at power-down release
+   The isolation clamps let go before the sequencer's outputs were up. The release now waits
+   for the sequencer's own lpf_bypass, which is high in reset, and then latches.
+
+R opened for a whole hold pulse when the CDS reset ended
+   The sequencer was clocked straight from clk. It now runs on a copy of phi1, so its outputs
+   move only after the hold transfer.
+
+cds_hold and lpf_bypass came out of synthesis as one net
+   A subcircuit port cannot alias another. An output buffer is inserted on each output, and the
+   netlist writer refuses ports that share a net.
+
+Channel
+-------
+
+The held output crept by 4% for tens of us after the bypass ended
+   While the CDS reset was held, R stayed closed and the servo settled against C_L + C_cds. When
+   the reset and the bypass ended together, R began to switch, the mean of aop - aon moved, and
+   the servo re-centred in its slow mode. Runs at typ with the bypass removed (wake-up 32 us), with
+   R switching from release but no bypass (26 us) and with R switching from release under the
+   bypass (16 us) showed that R must switch while the servo is still fast. The CDS reset now ends
+   with the reset synchroniser, two counted clocks before the bypass ends, and wake-up is 18 us
+   at typ (28 us before).
+
+ngspice stopped with "timestep too small" at edges of the clock and power-down inputs
+   The stop came whenever a kit buffer's input ramped over 1 ns or more while the sequencer sat on
+   its gated rail. The bench sources now ramp in 100 ps into the kit buffers, which still give the
+   pins their own edges. Looser settings (reltol = 1e-3, or trtol = 20) brought the stop back at
+   the phase edges, so the benches keep reltol = 1e-4 with a 20 ns step limit.
+
+The operating point failed at slow_cold with the supply already up
+   With pd high the sequencer's rail is collapsed and the operating point has no good start.
+   The benches ramp the supplies and the input common mode from 0 with pd high, as at power-up.
+   Ramps of 50 ns and 0.5 us stopped at slow_cold while the logic resolved at half supply, and a
+   2 us ramp runs.
+
+The iref pin was driven far outside the rails at release
+   An ideal 5 uA source has no compliance, and the bias block's input switch opens a few ns
+   after the source turns on. The bench feeds iref from a PMOS mirror.

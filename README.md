@@ -1,0 +1,72 @@
+# fosse-chop
+
+fosse-chop is a chopper-CDS telemetry amplifier for the IHP SG13G2 kit. It reads the microvolt drop
+across an on-die metal shunt, so that a processor's power manager can read the current of each core.
+A transmission-gate chopper moves the input to 500 kHz, a fully differential folded-cascode amplifier
+gains it, and a series-capacitor correlated double sampler brings it back to baseband onto a hold
+capacitor once per period. The amplifier's offset and 1/f noise pass through 1 - z^-1 and cancel,
+while the chopped signal passes through 1 + z^-1. A split-source coupling capacitor and a low-pass
+DC servo keep the amplifier's DC gain low, so that its own offset cannot saturate it. A wake-up
+sequencer in sg13g2_stdcell holds the CDS reset and bypasses the low-pass for a set number of clocks
+after power-down release, then asserts `valid`.
+
+```
+ shunt -100R- inp -+                 +------------ core ------------+           +---- cds ----+
+                   +- chopper - ap/an -+ amp: pair, C_s, servo + LPF   +- aop/aon -+ C_cds  X  H +- outp/outn
+ shunt -100R- inn -+   phi1 phi2      | cmfb: senses aop/aon vs vcm   |           | R to vcm    |
+                                      +-------------------------------+           +-- C_hold ---+
+ iref, pd - bias - vbn, vbp, vpc, vnc, vcm
+ clk, pd - clockgen - phi1 phi2 R H      sequencer (gated rail vdd_dig) - cds_hold, lpf_bypass, valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up a fresh machine and run the work:
+
+| command | what it does |
+|---|---|
+| `make sim-typ` | synthesises the sequencer and runs the whole channel at the typical corner (`signoff sim ... channel --corner typ`), printing its figures |
+| `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
+
+`make wake` runs the wake-up bench at typical, and `make leakage` prints the leakage of each kit cell
+in its power-down state at fast_hot. CI runs `.ci/run`, which installs the Python packages in a
+virtual environment under `build/`, calls `make test` and prints `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list |
+| ngspice 45 with the kit's OSDI models | every bench |
+| Yosys with `read_slang` | synthesis of the sequencer |
+| Python 3 with numpy and pytest (`requirements.txt`) | the extractors and their tests |
+| IHP SG13G2 under `$PDK_ROOT` | devices, standard cells and corners |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| inp, inn | input | shunt sense, common mode 0.6 to 0.7 V, up to +-5 mV differential, from 100 ohm each |
+| clk | input | 500 kHz, 50% duty, running in power-down |
+| iref | input | 5 uA sunk into the IP, off in power-down |
+| pd | input | power-down, active high, asynchronous, high while vdd ramps |
+| outp, outn | output | held CDS output around vcm, outp - outn = +G (inp - inn) |
+| valid | output | high once the held output has settled after wake-up |
+
+## Tree
+
+| path | contents |
+|---|---|
+| `cells/` | one subcircuit a block: chopper, amp (with the servo in servo.spice), cmfb, core, cds, bias, clockgen, and the top fosse_chop |
+| `rtl/sequencer.sv` | the wake-up sequencer |
+| `scripts/` | the sequencer's synthesis script and the netlist writer that turns it into a SPICE subcircuit under `build/` |
+| `benches/` | ngspice benches of the channel and of the feedback loops |
+| `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
+| `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design notes |
