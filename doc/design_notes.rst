@@ -87,7 +87,7 @@ The held output crept by 4% for tens of us after the bypass ended
    R switching from release but no bypass (26 us) and with R switching from release under the
    bypass (16 us) showed that R must switch while the servo is still fast. The CDS reset now ends
    with the reset synchroniser, two counted clocks before the bypass ends, and wake-up is 18 us
-   at typ (28 us before).
+   at typ (28 us before), and 16 us at every corner once the supplies ramp at power-up.
 
 ngspice stopped with "timestep too small" at edges of the clock and power-down inputs
    The stop came whenever a kit buffer's input ramped over 1 ns or more while the sequencer sat on

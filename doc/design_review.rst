@@ -88,9 +88,9 @@ run that covers it.
        the held output is not within 1% at 20 us.
      - serious
      - Held for the plan (wake-up 28 us at typ). The CDS reset now ends with the reset synchroniser,
-       so R switches while the servo is still bypassed, and the wake-up bench runs 60 us and fails
-       when its last five samples still move by more than 0.25%. valid still rises with a 1.05%
-       error at full scale, which stays an open item.
+       so R switches while the servo is still bypassed (wake-up 16 us at every corner, valid error
+       0.63 to 0.70%). The wake-up bench runs 60 us and fails when its last five samples still move
+       by more than 0.25%.
      - ``wakeup``; ``channel`` prints the error when valid rises
    * - R2
      - Without a real hold capacitor the held node is the 200 fF load alone, and 0.3 fF of unequal

@@ -21,7 +21,31 @@ after power-down release, then asserts `valid`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/fosse_chop.toml` on the schematic netlists
+(no layout is drawn yet), with estimated wire loads, at the corners of the specification: typ (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 100 C) and fast_hot (ff, 1.32 V,
+100 C). Offset and tone are the worst of 30 fixed-seed mismatch samples at typ. Noise is an estimate
+from .noise, folded through the CDS window and sampling, plus the CDS kT/C, because ngspice has no
+periodic noise analysis.
+
+| row | limit | typ | worst | at | bench |
+|---|---|---|---|---|---|
+| settled gain | >= 30 dB | 35.39 dB | 33.75 dB | slow_hot | gain |
+| full-scale gain of the whole channel after valid | >= 30 dB | 35.39 dB | 33.73 dB | slow_hot | channel |
+| residual input offset, untrimmed | <= 100 uV | | 24.0 uV | typ, 30 samples | offset |
+| input-referred tone at f_ch | <= 10 uV rms | | 5.11 uV | typ, 30 samples | offset |
+| wake-up to within 1%, 1 mV input | <= 20 us (stretch 10) | 15.98 us | 15.98 us | every corner | wakeup |
+| input-referred noise at 1 kHz | <= 60 nV/rtHz (stretch 35) | 26.4 nV/rtHz | 33.9 nV/rtHz | fast_hot | noise |
+| power-down current, clock running | <= 300 nA | | 159 nA | fast_hot | powerdown |
+| active supply current | <= 150 uA | 63.7 uA | | typ | supply |
+| CMFB phase margin, R closed and open | >= 45 deg | 73.6 deg | 73.6 deg | typ | cmfb_loop |
+| servo phase margin, low-pass in place | >= 45 deg | 85.7 deg | 83.2 deg | fast_hot | dc_loop |
+| servo phase margin, low-pass bypassed | >= 45 deg | 98.8 deg | 97.9 deg | slow_hot | dc_loop |
+
+The channel bench also prints the held output's error when valid rises (0.70% at typ, 0.63 to 0.70%
+over the corners), the phase gaps and the common mode of aop and aon. The servo's loop gain at 1 kHz
+is 25.2 dB at typ and 21.9 dB at slow_cold. The model, the sequencer's own bench and its flow are
+not built yet, and their rows stand in `signoff/pending`.
 
 ## Use
 
