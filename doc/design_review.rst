@@ -91,7 +91,7 @@ run that covers it.
        so R switches while the servo is still bypassed (wake-up 16 us at every corner, valid error
        0.63 to 0.70%). The wake-up bench runs 60 us and fails when its last five samples still move
        by more than 0.25%.
-     - ``wakeup``; ``channel`` prints the error when valid rises
+     - ``wakeup``; row ``valid_settled`` of the channel bench (at most 1% when valid rises)
    * - R2
      - Without a real hold capacitor the held node is the 200 fF load alone, and 0.3 fF of unequal
        coupling from the R line gives a tone above the limit.
@@ -104,7 +104,7 @@ run that covers it.
      - Held for the plan. The estimate sums the folded spectrum at 1 kHz and at every alias
        1 kHz + k f_ch, weighted by 4 sin^2(pi f t_w), and adds the kT/C density. The servo's loop gain
        at 1 kHz is printed by ``dc_loop``.
-     - ``noise``; ``dc_loop``
+     - ``noise``; row ``servo_gain_1k`` of ``dc_loop`` (at least 20 dB at 1 kHz)
    * - R4
      - A noise bench with R closed loads the amplifier with C_L + C_cds and understates the window
        noise 2.5 times.

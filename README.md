@@ -41,10 +41,10 @@ periodic noise analysis.
 | CMFB phase margin, R closed and open | >= 45 deg | 73.6 deg | 73.6 deg | typ | cmfb_loop |
 | servo phase margin, low-pass in place | >= 45 deg | 85.7 deg | 83.2 deg | fast_hot | dc_loop |
 | servo phase margin, low-pass bypassed | >= 45 deg | 98.8 deg | 97.9 deg | slow_hot | dc_loop |
+| held output error when valid rises (project row) | <= 1% | 0.70% | 0.70% | typ | channel |
+| servo loop gain at 1 kHz (project row) | >= 20 dB | 25.2 dB | 21.9 dB | slow_cold | dc_loop |
 
-The channel bench also prints the held output's error when valid rises (0.70% at typ, 0.63 to 0.70%
-over the corners), the phase gaps and the common mode of aop and aon. The servo's loop gain at 1 kHz
-is 25.2 dB at typ and 21.9 dB at slow_cold. The model, the sequencer's own bench and its flow are
+The channel bench also prints the phase gaps and the common mode of aop and aon. The model, the sequencer's own bench and its flow are
 not built yet, and their rows stand in `signoff/pending`.
 
 ## Use
