@@ -21,7 +21,10 @@ sim-typ: build
 wake: build
 	signoff sim signoff/fosse_chop.toml wakeup --corner typ
 
-leakage:
+benches/cell_leakage.sp: benches/cell_leakage_states.txt scripts/leakage_deck.py
+	$(PYTHON) scripts/leakage_deck.py $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
+
+leakage: benches/cell_leakage.sp
 	signoff sim signoff/fosse_chop.toml cell_leakage --corner fast_hot
 
 pytest:

@@ -88,7 +88,7 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 |---|---|
 | `cells/` | one subcircuit a block: chopper, amp (with the servo in servo.spice), cmfb, core, cds, bias, clockgen, and the top fosse_chop |
 | `rtl/sequencer.sv` | the wake-up sequencer |
-| `scripts/` | the sequencer's synthesis script and the netlist writer that turns it into a SPICE subcircuit under `build/` |
+| `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
 | `benches/` | ngspice benches of the channel and of the feedback loops |
 | `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
