@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
+CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
+CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
 
-.PHONY: build sim-typ wake leakage test pytest signoff clean
+.PHONY: build sim-typ wake leakage crossings test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -26,6 +28,11 @@ benches/cell_leakage.sp: benches/cell_leakage_states.txt scripts/leakage_deck.py
 
 leakage: benches/cell_leakage.sp
 	signoff sim signoff/fosse_chop.toml cell_leakage --corner fast_hot
+
+# every block bench and the channel at the crossings of the ranges, outside CI
+crossings: build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
+	cat build/signoff/crossings/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
