@@ -1,5 +1,5 @@
 fosse-chop power-down current bench
-.param release=1
+.param release=1 sleep=2 wake=3
 .include $ROOT/cells/fosse_chop.spice
 .include $ROOT/benches/fixture.spice
 

@@ -1,5 +1,5 @@
 fosse-chop active supply current bench
-.param release=3.02u
+.param release=3.02u sleep=1 wake=2
 .include $ROOT/cells/fosse_chop.spice
 .include $ROOT/benches/fixture.spice
 

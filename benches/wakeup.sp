@@ -1,9 +1,10 @@
 fosse-chop wake-up bench
-.param release=3.02u
+.param release=3.02u sleep=26.02u wake=27.02u
 .include $ROOT/cells/fosse_chop.spice
 .include $ROOT/benches/fixture.spice
 
-ishunt vicm_node shunt_p dc 1
+* a -5 mV read, valid for three hold pulses before the power-down, then a release with +1 mV
+ishunt vicm_node shunt_p pwl(0 -5 26u -5 26.1u 1 60u 1)
 
 .control
 set wr_singlescale

@@ -9,7 +9,9 @@ xtaila sa vbn vss vss sg13_lv_nmos w=2u l=2u m=3 as=0.68p ad=0.68p ps=4.68u pd=4
 xtailb sb vbn vss vss sg13_lv_nmos w=2u l=2u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3x the iref diode, 15 ua
 
 * split-source capacitor
-xcs sa sb cap_cmim w=209.8u l=209.8u ; 66 pf, sets the window gain with c_l
+* halves cross-connected so that each source carries one bottom plate
+xcsa sa sb cap_cmim w=148.35u l=148.35u ; 33 pf, with xcsb 66 pf, sets the window gain with c_l
+xcsb sb sa cap_cmim w=148.35u l=148.35u ; matches xcsa
 
 * pmos sources
 xsrca fp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8x the bias diode, 20 ua

@@ -1,10 +1,12 @@
 .subckt cmfb aop aon vcm vsink pd pd_b vbn vdd vss
 
 * sense pairs
-xsa x aop ta vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; moderate inversion at 1 ua for a wider input range
-xra y vcm ta vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xsa
-xsb x aon tb vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xsa
-xrb y vcm tb vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xsa
+* the pairs are wide so that they run in weak inversion, which lifts ta and tb by about 60 mv over
+* a 2 um pair and keeps the tails saturated at the slow corners
+xsa x aop ta vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion at 1 ua, tail headroom
+xra y vcm ta vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xsa
+xsb x aon tb vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xsa
+xrb y vcm tb vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xsa
 
 * tails
 * the long tails leak in power-down, so a short switch is placed under each pair

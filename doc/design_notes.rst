@@ -15,6 +15,11 @@ A single 24 um PMOS finger conducted less than a 16 um one
    The kit's model loses drive on very wide single fingers. Every device over 5 um is drawn as
    5 um fingers.
 
+The m = 3 groups of the chopper were thought to overstate its mismatch
+   The kit draws delvto and factuo with sigma over the square root of m w l, so an m = 3 group
+   has the sigma of its whole area and its mismatch is right. Its three fingers move together,
+   so a gradient or a split between fingers is not simulated.
+
 Unequal NMOS and PMOS widths left 21 mV spikes on ap
    The overlap charge of the two halves does not cancel on complementary edges. Both halves now
    have equal widths, and the spike is 0.37 mV at typ.
@@ -104,3 +109,29 @@ The operating point failed at slow_cold with the supply already up
 The iref pin was driven far outside the rails at release
    An ideal 5 uA source has no compliance, and the bias block's input switch opens a few ns
    after the source turns on. The bench feeds iref from a PMOS mirror.
+
+Settled records and run time
+----------------------------
+
+A step within one read left a tail that the servo took tens of us to remove
+   A step of the input moves the mean of aop - aon, because the chopped output is a square wave
+   whose levels jump only at chopper transitions. The low-pass servo then re-centres it with a
+   time constant of about 9 us, and its correction is integrated on C_L in every window. At typ
+   the held output after a 1 mV step to 0 V read 2.73, 2.11, 1.68, 1.36 and 1.10 mV over the next
+   five periods, and a -5 mV to +5 mV step was still 2% short 26 us later (channel and gain
+   benches, schematic). Steps timed at the middle of a phase or centred on a chopper transition
+   left the same tail. Every bench that needs two settled levels now reaches each level from its
+   own power-down release, and the extractors refuse a record that still moves.
+
+The sequencer took 60% of the CPU time of a channel transient
+   The 280 transistors of the synthesised sequencer are more than half of the channel's, and
+   ngspice evaluates each at every time point. The same 50 us channel deck took 44 s of CPU with
+   the sequencer's outputs driven from sources and 109 s with the sequencer (one run each at typ,
+   on a loaded machine). The counter is now Gray coded, so the bypass is decoded from two of its
+   bits without a glitch and needs no register: 6 flip-flops and 242 transistors in place of 7
+   and 280.
+
+Looser simulator settings stopped the channel transient
+   reltol = 3e-4 and chgtol = 1e-13 each stopped with "timestep too small" during the supply ramp
+   or at a clock edge, and a 200 ns step limit (8% fewer time points) stopped at 63 us in the
+   channel bench. The benches keep reltol = 1e-4 with a 20 ns step limit.

@@ -21,21 +21,23 @@ module sequencer #(
 
   assign run_n = sync[1];
 
-  // edge counter, saturates at N_V
+  // edge counter in Gray code, saturates at N_V; one bit moves at each edge, so the bypass decoded
+  // from it has no glitch and needs no register of its own
+  logic [WIDTH-1:0] gray;
   logic [WIDTH-1:0] count;
   logic [WIDTH-1:0] count_next;
-  logic             bypass;
+
+  always_comb begin
+    count[WIDTH-1] = gray[WIDTH-1];
+    for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
+      count[bit_index] = count[bit_index + 1] ^ gray[bit_index];
+  end
 
   assign count_next = (count == WIDTH'(N_V)) ? count : count + 1'b1;
 
   always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
-      count  <= '0;
-      bypass <= 1'b1;
-    end else begin
-      count  <= count_next;
-      bypass <= (count_next < WIDTH'(N_B));
-    end
+    if (!run_n) gray <= '0;
+    else        gray <= count_next ^ (count_next >> 1);
 
   // valid is taken on the falling edge so that it never moves during a hold transfer
   always_ff @(negedge clk or negedge run_n)
@@ -44,6 +46,6 @@ module sequencer #(
 
   // the CDS reset ends with the synchroniser, so the fast servo settles with R switching before the bypass ends
   assign cds_hold   = !run_n;
-  assign lpf_bypass = bypass;
+  assign lpf_bypass = (count < WIDTH'(N_B));
 
 endmodule

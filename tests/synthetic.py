@@ -11,12 +11,15 @@ def clock(time, delay=0.3e-6):
     return np.where((phase < 0.5) & (time >= delay), VDD, 0.0)
 
 
-def channel_record(levels, gain, offset=0.0, settle=0.0, step_points=4000, release=0.0):
+def channel_record(levels, gain, offset=0.0, settle=0.0, step_points=4000, release=0.0,
+                   sleep=None, wake=None, valid_after=None):
     """A held CDS output for a stimulus of (duration, level) segments.
 
     The held value moves towards gain * (level + offset) by a fraction
     (1 - settle) at each hold pulse, 15 ns after each rising clock edge,
-    starting at the first edge after release.
+    starting at the first edge after release. A second power-down from
+    sleep to wake returns the held value to zero. valid rises that long
+    after each release.
     """
     total = sum(duration for duration, _ in levels)
     time = np.linspace(0, total, step_points * len(levels))
@@ -33,17 +36,28 @@ def channel_record(levels, gain, offset=0.0, settle=0.0, step_points=4000, relea
         corners_level.append(level)
     vin = np.interp(time, corners_time, corners_level)
 
+    powered_down = time < release
+    if sleep is not None:
+        powered_down |= (time >= sleep) & (time < wake)
     edges = np.arange(0.3e-6, total, PERIOD)
     edges = edges[edges > release]
     out = np.zeros_like(time)
     held = 0.0
     for edge in edges:
-        level = np.interp(edge, time, vin)
-        target = gain * (level + offset)
-        held = settle * held + (1 - settle) * target
+        if sleep is not None and sleep <= edge < wake:
+            held = 0.0
+        else:
+            level = np.interp(edge, time, vin)
+            target = gain * (level + offset)
+            held = settle * held + (1 - settle) * target
         out[time >= edge + 15e-9] = held
     record = {"time": time, "clk": clock(time), "vin": vin, "out": out,
-              "pd": np.where(time < release, VDD, 0.0)}
+              "pd": np.where(powered_down, VDD, 0.0)}
+    if valid_after is not None:
+        valid = (time >= release + valid_after)
+        if sleep is not None:
+            valid &= (time < sleep) | (time >= wake + valid_after)
+        record["valid"] = np.where(valid, VDD, 0.0)
     return record
 
 

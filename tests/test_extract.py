@@ -9,8 +9,56 @@ GAIN = 63.0
 
 
 def test_step_gain_recovers_gain():
-    record = channel_record([(20e-6, 1e-3), (20e-6, -1e-3)], GAIN, settle=0.25)
+    record = channel_record([(30e-6, 1e-3), (30e-6, -1e-3)], GAIN, settle=0.25)
     assert extract.step_gain(record, -1e-3, 1e-3, VDD) == pytest.approx(GAIN, rel=1e-3)
+
+
+def test_step_gain_refuses_a_segment_still_settling():
+    # 126 mV step, a = 0.5: about 0.4 mV of error is left when the averaged periods start
+    record = channel_record([(30e-6, 1e-3), (20e-6, -1e-3)], GAIN, settle=0.5)
+    with pytest.raises(MeasurementError, match="moves"):
+        extract.step_gain(record, -1e-3, 1e-3, VDD)
+
+
+def test_offset_with_the_step_first():
+    # the offset bench's order: +1 mV from release, then 0 V
+    record = channel_record([(34e-6, 1e-3), (22e-6, 0.0)], GAIN, offset=25e-6, settle=0.25, release=3.02e-6)
+    residual, gain = extract.offset_and_gain(record, 1e-3, VDD)
+    assert gain == pytest.approx(GAIN, rel=1e-3)
+    # the 0 V segment keeps about 0.3 uV of its settling, under a tenth of a microvolt of held drift
+    assert residual == pytest.approx(25e-6, abs=0.5e-6)
+
+
+def zero_segment_record(shape):
+    """0 V after +1 mV, with shape(time) added to the held output from 20.1 us on."""
+    record = channel_record([(20e-6, 1e-3), (20e-6, 0.0)], GAIN, offset=10e-6)
+    time = record["time"]
+    record["out"] = record["out"] + np.where(time > 20.1e-6, shape(time), 0.0)
+    return record
+
+
+@pytest.mark.parametrize("rate, settled", [(0.02e-3, True), (0.06e-3, False)])
+def test_ramp_under_held_samples(rate, settled):
+    # the held output creeps by rate every period; 0.04 mV a period is the most a settled record may
+    record = zero_segment_record(lambda time: rate * np.floor((time - 0.3e-6 - 15e-9) / PERIOD))
+    if settled:
+        extract.offset_and_gain(record, 1e-3, VDD)
+    else:
+        with pytest.raises(MeasurementError, match="moves"):
+            extract.offset_and_gain(record, 1e-3, VDD)
+
+
+def test_record_that_peaks_and_turns_back_fails():
+    # flat at its peak over the averaged periods (26.35 to 34.35 us), back to the settled level after them
+    record = zero_segment_record(lambda time: np.where(time < 34.3e-6, 0.3e-3, 0.0))
+    with pytest.raises(MeasurementError, match="after them"):
+        extract.offset_and_gain(record, 1e-3, VDD)
+
+
+def test_record_that_peaks_inside_the_averaged_periods_fails():
+    record = zero_segment_record(lambda time: 0.3e-3 * np.exp(-((time - 30e-6) / 3e-6) ** 2))
+    with pytest.raises(MeasurementError, match="averaged periods"):
+        extract.offset_and_gain(record, 1e-3, VDD)
 
 
 def test_inverted_channel_fails_gain_db():
@@ -79,7 +127,7 @@ def test_offset_tone_input_referred():
 def test_wake_time_of_geometric_settling():
     # released at 0.31 us; a = 0.25 per hold pulse from zero
     record = channel_record([(60e-6, 1e-3)], GAIN, settle=0.25, release=0.31e-6)
-    time, final = extract.wake_time(record, VDD)
+    time, final = extract.wake_time(record, VDD, 1e-3)
     assert final == pytest.approx(GAIN * 1e-3, rel=1e-6)
     # 0.25 ** 4 = 0.0039 is the first error under 1 %: the fourth pulse, 3 periods after the first
     first_pulse = 2.3e-6
@@ -89,13 +137,50 @@ def test_wake_time_of_geometric_settling():
 def test_wake_time_slower_settling_takes_longer():
     fast = channel_record([(60e-6, 1e-3)], GAIN, settle=0.25, release=0.31e-6)
     slow = channel_record([(60e-6, 1e-3)], GAIN, settle=0.5, release=0.31e-6)
-    assert extract.wake_time(slow, VDD)[0] > extract.wake_time(fast, VDD)[0] + 2 * PERIOD
+    assert extract.wake_time(slow, VDD, 1e-3)[0] > extract.wake_time(fast, VDD, 1e-3)[0] + 2 * PERIOD
 
 
 def test_wake_time_fails_when_still_moving():
     record = channel_record([(16e-6, 1e-3)], GAIN, settle=0.8, release=0.31e-6)
     with pytest.raises(MeasurementError):
-        extract.wake_time(record, VDD)
+        extract.wake_time(record, VDD, 1e-3)
+
+
+def rewake_record(settle_first, settle_second, first_level=-5e-3):
+    """A read from release, power-down at 40.02 us, release again with +1 mV at 41.02 us.
+
+    Each wake settles by its own factor, so that the two wake times differ.
+    """
+    levels = [(40e-6, first_level), (34e-6, 1e-3)]
+    options = {"release": 3.02e-6, "sleep": 40.02e-6, "wake": 41.02e-6}
+    first = channel_record(levels, GAIN, settle=settle_first, **options)
+    second = channel_record(levels, GAIN, settle=settle_second, **options)
+    first["out"] = np.where(first["time"] < 40.02e-6, first["out"], second["out"])
+    return first
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.5), (0.5, 0.25)])
+def test_wake_time_of_each_release(first, second):
+    record = rewake_record(first, second, first_level=-1e-3)
+    pulses = {0.25: 3, 0.5: 6}
+    for level, released, settle in ((-1e-3, 3.02e-6, first), (1e-3, 41.02e-6, second)):
+        time, final = extract.wake_time(record, VDD, level)
+        assert final == pytest.approx(GAIN * level, rel=1e-3)
+        first_pulse = np.ceil((released - 0.3e-6) / PERIOD) * PERIOD + 0.3e-6
+        assert time == pytest.approx(first_pulse + pulses[settle] * PERIOD - released, abs=0.05e-6)
+
+
+def test_wake_time_of_a_missing_release_fails():
+    # the only release is at 1 mV
+    record = channel_record([(30e-6, 1e-3), (30e-6, -1e-3)], GAIN, settle=0.25, release=0.31e-6)
+    with pytest.raises(MeasurementError, match="release"):
+        extract.wake_time(record, VDD, -1e-3)
+
+
+def test_wake_time_at_another_input_fails():
+    record = rewake_record(0.25, 0.25)
+    with pytest.raises(MeasurementError):
+        extract.wake_time(record, VDD, 2e-3)
 
 
 def test_average_current_of_known_draw():

@@ -65,3 +65,29 @@ def test_common_mode():
     mean, low, high = phases.common_mode(record, 0.0)
     assert mean == pytest.approx(0.6)
     assert low == pytest.approx(0.6) and high == pytest.approx(0.6)
+
+
+def output_record():
+    time = np.linspace(0, 4e-6, 401)
+    swing = 0.15 * np.sin(2 * np.pi * 0.5e6 * time)
+    return {"time": time, "aop": 0.5 + swing, "aon": 0.52 - 2 * swing, "vcm": np.full_like(time, 0.54)}
+
+
+def test_common_mode_error_has_its_sign():
+    # (aop + aon) / 2 is 0.51 V on average against 0.54 V
+    assert phases.common_mode_error(output_record(), 0.0) == pytest.approx(-0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_lowest_output_of_either_side(swap):
+    record = output_record()
+    if swap:
+        record["aop"], record["aon"] = record["aon"], record["aop"]
+    assert phases.lowest_output(record, 0.0) == pytest.approx(0.52 - 0.3, abs=1e-3)
+
+
+def test_output_levels_after_the_record_fail():
+    with pytest.raises(MeasurementError):
+        phases.lowest_output(output_record(), 5e-6)
+    with pytest.raises(MeasurementError):
+        phases.common_mode_error(output_record(), 5e-6)

@@ -22,34 +22,76 @@ def figures(output):
     return values
 
 
-def test_gain_bench_prints_gain_db(run_folder, capsys):
-    record = channel_record([(20e-6, 1e-3), (20e-6, -1e-3)], GAIN, settle=0.25, release=0.3e-6)
-    write_wrdata(run_folder / "wave.txt", record, ("clk", "pd", "vin", "out"))
-    assert post.main(["gain"]) == 0
-    assert figures(capsys.readouterr().out)["gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
+OFFSET_COLUMNS = ("clk", "pd", "vin", "out", "valid")
+
+
+def offset_bench_record(gain, offset):
+    # 0 V from release, then +1 mV from a second release, as the offset bench drives it;
+    # valid rises 7.2 us after each release
+    return channel_record([(26e-6, 0.0), (32e-6, 1e-3)], gain, offset=offset, settle=0.25,
+                          release=3.02e-6, sleep=26.02e-6, wake=27.02e-6, valid_after=7.2e-6)
+
+
+def test_offset_bench_prints_its_figures(run_folder, capsys):
+    write_wrdata(run_folder / "wave.txt", offset_bench_record(GAIN, 30e-6), OFFSET_COLUMNS)
+    assert post.main(["offset"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
+    assert values["offset_uv"] == pytest.approx(30, abs=0.5)
+    assert values["offset_signed_uv"] == pytest.approx(30, abs=0.5)
+    # first hold pulse after the second release at 28.3 us, within 1% after the fourth at 34.3 us
+    assert values["wake_us"] == pytest.approx(34.3 - 27.02, abs=0.05)
+    # valid at 34.22 us, with the output held since the pulse at 32.3 us: 0.25 ** 3
+    assert values["valid_error_pct"] == pytest.approx(100 * 0.25 ** 3, rel=0.02)
 
 
 def test_offset_bench_prints_magnitude_and_sign(run_folder, capsys):
-    record = channel_record([(20e-6, 0.0), (20e-6, 1e-3)], -GAIN, offset=-30e-6, release=0.3e-6)
-    write_wrdata(run_folder / "wave.txt", record, ("clk", "pd", "vin", "out"))
+    write_wrdata(run_folder / "wave.txt", offset_bench_record(GAIN, -30e-6), OFFSET_COLUMNS)
     assert post.main(["offset"]) == 0
     values = figures(capsys.readouterr().out)
-    assert values["offset_uv"] == pytest.approx(30, rel=0.01)
-    assert values["offset_signed_uv"] == pytest.approx(-30, rel=0.01)
+    assert values["offset_uv"] == pytest.approx(30, abs=0.5)
+    assert values["offset_signed_uv"] == pytest.approx(-30, abs=0.5)
+
+
+def test_inverted_channel_fails_offset_bench(run_folder, capsys):
+    write_wrdata(run_folder / "wave.txt", offset_bench_record(-GAIN, 0.0), OFFSET_COLUMNS)
+    assert post.main(["offset"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_record_fails(run_folder, capsys):
-    assert post.main(["gain"]) == 1
+    assert post.main(["offset"]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_garbled_record_fails(run_folder, capsys):
-    (run_folder / "wave.txt").write_text("time clk pd vin out\n0 0 1.2 0 x\n1e-9 0 1.2 0 0\n")
-    assert post.main(["gain"]) == 1
+    (run_folder / "wave.txt").write_text("time clk pd vin out valid\n0 0 1.2 0 x 0\n1e-9 0 1.2 0 0 0\n")
+    assert post.main(["offset"]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_truncated_record_fails(run_folder, capsys):
-    record = channel_record([(20e-6, 1e-3), (3e-6, -1e-3)], GAIN, release=0.3e-6)
+    record = offset_bench_record(GAIN, 0.0)
+    keep = record["time"] < 40e-6
+    write_wrdata(run_folder / "wave.txt", {name: values[keep] for name, values in record.items()}, OFFSET_COLUMNS)
+    assert post.main(["offset"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_wakeup_bench_prints_the_wake_after_a_read(run_folder, capsys):
+    # -5 mV from release, power-down from 26.02 to 27.02 us, +1 mV from the second release
+    record = channel_record([(26e-6, -5e-3), (34e-6, 1e-3)], GAIN, settle=0.25,
+                            release=3.02e-6, sleep=26.02e-6, wake=27.02e-6)
     write_wrdata(run_folder / "wave.txt", record, ("clk", "pd", "vin", "out"))
-    assert post.main(["gain"]) == 1
+    assert post.main(["wakeup"]) == 0
+    values = figures(capsys.readouterr().out)
+    # within 1% three periods after the first hold pulse at 28.3 us
+    assert values["wake_us"] == pytest.approx(34.3 - 27.02, abs=0.05)
+    assert values["wake_final_mv"] == pytest.approx(GAIN, rel=1e-3)
+
+
+def test_wakeup_bench_with_no_release_at_1_mv_fails(run_folder, capsys):
+    record = channel_record([(60e-6, -5e-3)], GAIN, settle=0.25, release=3.02e-6)
+    write_wrdata(run_folder / "wave.txt", record, ("clk", "pd", "vin", "out"))
+    assert post.main(["wakeup"]) == 1
+    assert capsys.readouterr().out == ""

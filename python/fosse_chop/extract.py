@@ -4,32 +4,62 @@ import numpy as np
 
 from .waveform import MeasurementError, crossings, held_samples, segment_at, steps, value_at
 
-# periods averaged at the end of each stimulus segment
+# periods averaged at the end of each stimulus segment, and the later periods that must agree with them
 AVERAGED = 4
+LATER = 2
+
+# a settled record moves by less than one reading's own noise: the kT/C of the two hold nodes
+# (C_hold and the next stage, 0.6 pF a side) is sqrt(2 kT / 0.6 pF) = 0.12 mV differential at 27 C
+SETTLED = 0.12e-3
 
 
-def segment_mean(time, held, edges, segment, periods=AVERAGED, lag=50e-9):
-    """Mean held output over the last whole periods of a stimulus segment.
+def period_means(time, held, edges, segment, periods, lag=50e-9):
+    """Mean held output over each of the last whole periods of a stimulus segment.
 
-    Each period is averaged from just after one hold pulse to just after the
-    next, so a steady ripple at f_ch averages out, and only periods that lie
-    wholly inside the segment count.
+    Each period runs from just after one hold pulse to just after the next,
+    so a steady ripple at f_ch averages out. Returns (means, starts, ends).
     """
     start, end, _ = segment
     starts = edges[:-1] + lag
     ends = edges[1:] + lag
     inside = (starts > start) & (ends <= end)
-    chosen = list(zip(starts[inside], ends[inside]))[-periods:]
-    if len(chosen) < periods:
+    starts, ends = starts[inside][-periods:], ends[inside][-periods:]
+    if len(starts) < periods:
         raise MeasurementError(
-            f"segment {start * 1e6:.1f} to {end * 1e6:.1f} us holds {len(chosen)} whole periods, "
+            f"segment {start * 1e6:.1f} to {end * 1e6:.1f} us holds {len(starts)} whole periods, "
             f"{periods} needed")
     means = []
-    for first, last in chosen:
+    for first, last in zip(starts, ends):
         within = (time > first) & (time < last)
         grid = np.concatenate(([first], time[within], [last]))
         means.append(np.trapezoid(np.interp(grid, time, held), grid) / (last - first))
-    return float(np.mean(means))
+    return np.array(means), starts, ends
+
+
+def settled_window(time, held, edges, segment, averaged=AVERAGED, later=LATER, bound=SETTLED):
+    """Mean held output over settled periods near the end of a segment, with the window's span.
+
+    The mean is taken over `averaged` periods, which must agree with each
+    other and with the mean of the `later` periods after them within bound.
+    A record that still creeps, or that peaks and turns back, is refused.
+    """
+    means, starts, ends = period_means(time, held, edges, segment, averaged + later)
+    window, after = means[:averaged], means[averaged:]
+    if np.ptp(window) > bound:
+        raise MeasurementError(
+            f"held output moves {np.ptp(window) * 1e3:.3f} mV over the averaged periods "
+            f"{starts[0] * 1e6:.1f} to {ends[averaged - 1] * 1e6:.1f} us")
+    drift = float(np.mean(after) - np.mean(window))
+    if abs(drift) > bound:
+        raise MeasurementError(
+            f"held output moves {drift * 1e3:.3f} mV from the averaged periods to the "
+            f"{later} after them, by {ends[-1] * 1e6:.1f} us")
+    return float(np.mean(window)), starts[0], ends[averaged - 1]
+
+
+def segment_mean(time, held, edges, segment):
+    """Settled mean held output of a stimulus segment."""
+    return settled_window(time, held, edges, segment)[0]
 
 
 def step_gain(record, low, high, vdd, tolerance=20e-6):
@@ -56,15 +86,13 @@ def gain_db(gain):
 def offset_and_gain(record, step, vdd, tolerance=20e-6):
     """Input-referred residual offset (signed) and the signed gain.
 
-    The stimulus holds 0 V, then steps to +step. The offset is the held
-    output at 0 V divided by the gain, so a channel of inverted polarity
-    reports an offset of the opposite sign.
+    The stimulus holds 0 V and +step, in either order. The offset is the
+    held output at 0 V divided by the gain, so a channel of inverted
+    polarity reports an offset of the opposite sign.
     """
     segments = steps(record["time"], record["vin"], tolerance / 4)
     zero = segment_at(segments, 0.0, tolerance)
     stepped = segment_at(segments, step, tolerance)
-    if stepped[0] < zero[1]:
-        raise MeasurementError("the stepped segment comes before the zero segment")
     edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
     out_zero = segment_mean(record["time"], record["out"], edges, zero)
     out_step = segment_mean(record["time"], record["out"], edges, stepped)
@@ -93,82 +121,81 @@ def tone_rms(time, signal, frequency, end, periods):
     return float(np.abs(component) / np.sqrt(2))
 
 
-def offset_tone(record, step, vdd, periods=AVERAGED, tolerance=20e-6):
-    """Residual offset and tone at f_ch, both input-referred, in volts.
+def offset_tone(record, step, vdd, tolerance=20e-6):
+    """Residual offset and tone at f_ch, both input-referred, in volts, with the signed gain.
 
-    The tone is taken over the last whole periods of the 0 V segment.
+    The tone is taken over the same settled periods of the 0 V segment as
+    the offset.
     """
     offset, gain = offset_and_gain(record, step, vdd, tolerance)
     segments = steps(record["time"], record["vin"], tolerance / 4)
     zero = segment_at(segments, 0.0, tolerance)
     edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
-    inside = edges[(edges > zero[0]) & (edges <= zero[1])]
-    if len(inside) < periods + 1:
-        raise MeasurementError("too few periods in the zero segment for the tone")
+    _, start, end = settled_window(record["time"], record["out"], edges, zero)
     frequency = 1 / float(np.median(np.diff(edges)))
-    tone = tone_rms(record["time"], record["out"], frequency, inside[-1], periods)
+    periods = int(round((end - start) * frequency))
+    tone = tone_rms(record["time"], record["out"], frequency, end, periods)
     return offset, tone / abs(gain), gain
 
 
-def wake_time(record, vdd, band=0.01, settled_periods=5, drift=0.0025):
-    """Time from power-down release to the held output staying within band of final.
+def wake_time(record, vdd, level, band=0.01, entered=3, tolerance=20e-6):
+    """Time from a power-down release to the held output staying within band of its final value.
 
-    The final value is the mean of the last held samples; the record must show
-    them steady (spread within drift of final), so a record that ends before
-    the output settles is an error rather than a short wake-up.
+    The release taken is the first one while the stimulus holds level, and
+    the final value is the settled mean of the longest segment at that level,
+    so a record that has not settled is an error rather than a short wake-up.
+    The output must stay in band for `entered` periods before the segment ends.
     """
     time = record["time"]
     releases = crossings(time, record["pd"], vdd / 2, rising=False)
-    if len(releases) != 1:
-        raise MeasurementError(f"{len(releases)} power-down releases in the record, one expected")
-    release = releases[0]
-    edges, values = held_samples(time, record["out"], record["clk"], vdd)
-    after = edges > release
-    edges, values = edges[after], values[after]
-    if len(edges) < 2 * settled_periods:
-        raise MeasurementError("too few periods after release")
-
-    tail = values[-settled_periods:]
-    final = float(np.mean(tail))
+    segments = [segment for segment in steps(time, record["vin"], tolerance / 4)
+                if abs(segment[2] - level) <= tolerance]
+    found = [(release, segment) for release in releases for segment in segments
+             if segment[0] <= release <= segment[1]]
+    if not found:
+        raise MeasurementError(f"{len(releases)} power-down releases in the record, none at {level:g}")
+    released, during = found[0]
+    edges = crossings(time, record["clk"], vdd / 2, rising=True)
+    final = segment_mean(time, record["out"], edges, max(segments, key=lambda segment: segment[1] - segment[0]))
     if final == 0:
         raise MeasurementError("final output is zero")
-    if np.ptp(tail) > drift * abs(final):
-        raise MeasurementError(
-            f"output still moving at the end of the record ({np.ptp(tail) / abs(final) * 100:.2f}% "
-            f"over the last {settled_periods} periods)")
 
+    edges, values = held_samples(time, record["out"], record["clk"], vdd)
+    chosen = (edges > released) & (edges <= during[1])
+    edges, values = edges[chosen], values[chosen]
     outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
-    if len(outside) == 0:
-        first = 0
-    else:
-        first = outside[-1] + 1
-    if first > len(values) - settled_periods:
-        raise MeasurementError("output enters the band only in the last periods of the record")
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first > len(values) - entered:
+        raise MeasurementError(f"output is within {band * 100:g}% for fewer than {entered} periods before the stimulus ends")
     # held value at edges[first] was written by the hold pulse one period earlier
     period = float(np.median(np.diff(edges)))
-    return edges[first] - period - release, final
+    return edges[first] - period - released, final
 
 
-def valid_error(record, vdd, tolerance=20e-6):
+def valid_error(record, vdd, level=None, tolerance=20e-6):
     """Error of the held output when valid rises, against the settled value of that input.
 
-    The settled value is the mean over the last whole periods of the
-    stimulus segment in which valid rises.
+    The rise taken is the first one, or with level the first one while the
+    stimulus holds that level. The settled value is the settled mean of that
+    stimulus segment.
     """
     time = record["time"]
     rises = crossings(time, record["valid"], vdd / 2, rising=True)
+    segments = steps(time, record["vin"], tolerance / 4)
+    if level is not None:
+        segments = [segment for segment in segments if abs(segment[2] - level) <= tolerance]
+    found = [(rise, segment) for rise in rises for segment in segments if segment[0] <= rise <= segment[1]]
     if len(rises) == 0:
         raise MeasurementError("valid never rises")
-    segments = steps(time, record["vin"], tolerance / 4)
-    during = [segment for segment in segments if segment[0] <= rises[0] <= segment[1]]
-    if not during:
-        raise MeasurementError("valid rises while the stimulus moves")
+    if not found:
+        raise MeasurementError("valid rises only while the stimulus moves or is at another level")
+    rise, segment = found[0]
     edges = crossings(time, record["clk"], vdd / 2, rising=True)
-    final = segment_mean(time, record["out"], edges, during[0])
-    held = value_at(time, record["out"], rises[0])[0]
+    final = segment_mean(time, record["out"], edges, segment)
+    held = value_at(time, record["out"], rise)[0]
     if final == 0:
         raise MeasurementError("settled output is zero")
-    return abs(held - final) / abs(final), rises[0]
+    return abs(held - final) / abs(final), rise
 
 
 def average_current(record, vdd, periods):

@@ -26,8 +26,8 @@ def _first_after(times, after, limit):
     return later[0]
 
 
-def phase_gaps(record, vdd, after, window=200e-9):
-    """Smallest gap of each pair of phase edges, over every clock edge after a time.
+def phase_gaps(record, vdd, after, window=200e-9, before=None):
+    """Smallest gap of each pair of phase edges, over every clock edge between two times.
 
     A gap is the later edge's crossing of vdd/2 less the earlier one's; a
     missing or reversed edge is an error, since it breaks the ordering.
@@ -43,7 +43,8 @@ def phase_gaps(record, vdd, after, window=200e-9):
 
     gaps = {}
     for clock_edges, pairs in ((clock_rise, AT_RISE), (clock_fall, AT_FALL)):
-        clock_edges = clock_edges[(clock_edges > after) & (clock_edges < time[-1] - window)]
+        end = time[-1] if before is None else min(before, time[-1])
+        clock_edges = clock_edges[(clock_edges > after) & (clock_edges < end - window)]
         if len(clock_edges) == 0:
             raise MeasurementError("no clock edge after the start time")
         for name, earlier, later in pairs:
@@ -59,11 +60,28 @@ def phase_gaps(record, vdd, after, window=200e-9):
     return gaps
 
 
-def common_mode(record, start):
-    """Mean and extremes of (aop + aon) / 2 after a time."""
-    time = record["time"]
-    inside = time >= start
+def _between(time, start, end):
+    inside = (time >= start) & (time <= (time[-1] if end is None else end))
     if np.count_nonzero(inside) < 2:
-        raise MeasurementError("no samples after the start time")
+        raise MeasurementError("no samples between the start and end times")
+    return inside
+
+
+def common_mode(record, start, end=None):
+    """Mean and extremes of (aop + aon) / 2 between two times."""
+    time = record["time"]
+    inside = _between(time, start, end)
     level = (record["aop"][inside] + record["aon"][inside]) / 2
     return float(np.mean(level)), float(np.min(level)), float(np.max(level))
+
+
+def common_mode_error(record, start, end=None):
+    """Mean of (aop + aon) / 2 less vcm between two times."""
+    inside = _between(record["time"], start, end)
+    return float(np.mean((record["aop"][inside] + record["aon"][inside]) / 2 - record["vcm"][inside]))
+
+
+def lowest_output(record, start, end=None):
+    """Lowest level that aop or aon reaches between two times."""
+    inside = _between(record["time"], start, end)
+    return float(min(np.min(record["aop"][inside]), np.min(record["aon"][inside])))

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, loop, noise, phases
-from .waveform import MeasurementError, read_wrdata
+from .waveform import MeasurementError, crossings, read_wrdata
 
 TRANSIENT = ("clk", "pd", "vin", "out")
 
@@ -37,36 +37,39 @@ def _print(figures):
         print(f"{name} = {value:.6g}")
 
 
-def gain(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT)
-    value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
-    return {"gain_db": extract.gain_db(value)}
-
-
 def channel(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "phi1", "phi2", "r", "h"))
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm", "phi1", "phi2", "r", "h"))
     value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
     error, valid_time = extract.valid_error(record, vdd)
     figures = {"fullscale_gain_db": extract.gain_db(value), "valid_error_pct": error * 100,
                "valid_us": valid_time * 1e6}
-    for name, gap in phases.phase_gaps(record, vdd, after=valid_time).items():
+    # the phases, and aop and aon, are judged from valid to the second power-down, at -5 mV
+    sleep = crossings(record["time"], record["pd"], vdd / 2, rising=True)
+    sleep = sleep[sleep > valid_time]
+    end = sleep[0] if len(sleep) else None
+    for name, gap in phases.phase_gaps(record, vdd, after=valid_time, before=end).items():
         figures[f"{name}_ns"] = gap * 1e9
-    mean, low, high = phases.common_mode(record, valid_time)
+    mean, low, high = phases.common_mode(record, valid_time, end)
     figures.update({"aop_aon_cm_v": mean, "aop_aon_cm_min_v": low, "aop_aon_cm_max_v": high})
+    figures["aop_aon_cm_error_mv"] = phases.common_mode_error(record, valid_time, end) * 1e3
+    figures["aop_aon_lowest_v"] = phases.lowest_output(record, valid_time, end)
     return figures
 
 
 def offset(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT)
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid",))
     residual, tone, value = extract.offset_tone(record, arguments.step, vdd)
+    wake, _ = extract.wake_time(record, vdd, arguments.step)
+    error, valid_time = extract.valid_error(record, vdd, level=arguments.step)
     return {"offset_uv": abs(residual) * 1e6, "offset_signed_uv": residual * 1e6,
-            "tone_uv": tone * 1e6, "offset_gain_db": extract.gain_db(abs(value))}
+            "tone_uv": tone * 1e6, "gain_db": extract.gain_db(value),
+            "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6}
 
 
 def wakeup(folder, vdd, arguments):
     record = read_wrdata(folder / "wave.txt", TRANSIENT)
-    time, final = extract.wake_time(record, vdd)
-    return {"wake_us": time * 1e6, "wake_final_mv": final * 1e3}
+    wake, final = extract.wake_time(record, vdd, arguments.step)
+    return {"wake_us": wake * 1e6, "wake_final_mv": final * 1e3}
 
 
 def current(folder, vdd, arguments):
@@ -80,7 +83,7 @@ def current(folder, vdd, arguments):
 def noise_figure(folder, vdd, arguments):
     spectrum = read_wrdata(folder / "noise.txt", ("onoise_spectrum",), scale="frequency")
     record = read_wrdata(folder / "wave.txt", TRANSIENT)
-    value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
+    _, value = extract.offset_and_gain(record, arguments.step, vdd)
     extract.gain_db(value)
     period = 1 / arguments.clock
     folded, baseband = noise.folded_density(
@@ -128,10 +131,9 @@ def dc_loop(folder, vdd, arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fosse_chop.post")
     commands = parser.add_subparsers(dest="bench", required=True)
-    for name, step in (("gain", 1e-3), ("channel", 5e-3), ("offset", 1e-3), ("noise", 1e-3)):
+    for name, step in (("channel", 5e-3), ("offset", 1e-3), ("wakeup", 1e-3), ("noise", 1e-3)):
         command = commands.add_parser(name)
         command.add_argument("--step", type=float, default=step)
-    commands.add_parser("wakeup")
     for name, unit, periods in (("powerdown", "na", 4), ("supply", "ua", 4)):
         command = commands.add_parser(name)
         command.set_defaults(unit=unit)
@@ -146,7 +148,7 @@ def main(argv=None):
     noise_command.add_argument("--c-hold", type=float, required=True)
     arguments = parser.parse_args(argv)
 
-    handlers = {"gain": gain, "channel": channel, "offset": offset, "wakeup": wakeup,
+    handlers = {"channel": channel, "offset": offset, "wakeup": wakeup,
                 "powerdown": current, "supply": current, "noise": noise_figure,
                 "cmfb_loop": cmfb_loop, "dc_loop": dc_loop}
     try:

@@ -1,20 +1,0 @@
-fosse-chop gain bench
-.include $ROOT/cells/fosse_chop.spice
-.param release=3.02u
-.include $ROOT/benches/fixture.spice
-
-* shunt drop: 1 A through the 1 mohm shunt is 1 mV
-ishunt vicm_node shunt_p pwl(0 1 36u 1 36.1u -1 50u -1)
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn)
-tran 20n 50u
-let vin = v(shunt_p) - v(vicm_node)
-let out = v(outp) - v(outn)
-let clk = v(clk)
-let pd = v(pd)
-wrdata wave.txt clk pd vin out
-.endc
-.end
