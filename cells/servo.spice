@@ -1,29 +1,53 @@
 .subckt servo aop aon fp fn lpf_bypass lpf_bypass_b vbn vdd vss
 
 * low-pass series resistors
-xr1p1 aop r1p1 vss rhigh w=0.5u l=128u ; 415 kohm unit, 4 in series, so the filter leaves the bypass settled
+xr1p1 aop r1p1 vss rhigh w=0.5u l=128u ; 415 kohm unit, 16 in series
 xr1p2 r1p1 r1p2 vss rhigh w=0.5u l=128u
 xr1p3 r1p2 r1p3 vss rhigh w=0.5u l=128u
-xr1p4 r1p3 gp vss rhigh w=0.5u l=128u
-xr1n1 aon r1n1 vss rhigh w=0.5u l=128u ; matches xr1p1
+xr1p4 r1p3 r1p4 vss rhigh w=0.5u l=128u
+xr1p5 r1p4 r1p5 vss rhigh w=0.5u l=128u
+xr1p6 r1p5 r1p6 vss rhigh w=0.5u l=128u
+xr1p7 r1p6 r1p7 vss rhigh w=0.5u l=128u
+xr1p8 r1p7 r1p8 vss rhigh w=0.5u l=128u
+xr1p9 r1p8 r1p9 vss rhigh w=0.5u l=128u
+xr1p10 r1p9 r1p10 vss rhigh w=0.5u l=128u
+xr1p11 r1p10 r1p11 vss rhigh w=0.5u l=128u
+xr1p12 r1p11 r1p12 vss rhigh w=0.5u l=128u
+xr1p13 r1p12 r1p13 vss rhigh w=0.5u l=128u
+xr1p14 r1p13 r1p14 vss rhigh w=0.5u l=128u
+xr1p15 r1p14 r1p15 vss rhigh w=0.5u l=128u
+xr1p16 r1p15 gp vss rhigh w=0.5u l=128u
+xr1n1 aon r1n1 vss rhigh w=0.5u l=128u ; 415 kohm unit, 16 in series
 xr1n2 r1n1 r1n2 vss rhigh w=0.5u l=128u
 xr1n3 r1n2 r1n3 vss rhigh w=0.5u l=128u
-xr1n4 r1n3 gn vss rhigh w=0.5u l=128u
+xr1n4 r1n3 r1n4 vss rhigh w=0.5u l=128u
+xr1n5 r1n4 r1n5 vss rhigh w=0.5u l=128u
+xr1n6 r1n5 r1n6 vss rhigh w=0.5u l=128u
+xr1n7 r1n6 r1n7 vss rhigh w=0.5u l=128u
+xr1n8 r1n7 r1n8 vss rhigh w=0.5u l=128u
+xr1n9 r1n8 r1n9 vss rhigh w=0.5u l=128u
+xr1n10 r1n9 r1n10 vss rhigh w=0.5u l=128u
+xr1n11 r1n10 r1n11 vss rhigh w=0.5u l=128u
+xr1n12 r1n11 r1n12 vss rhigh w=0.5u l=128u
+xr1n13 r1n12 r1n13 vss rhigh w=0.5u l=128u
+xr1n14 r1n13 r1n14 vss rhigh w=0.5u l=128u
+xr1n15 r1n14 r1n15 vss rhigh w=0.5u l=128u
+xr1n16 r1n15 gn vss rhigh w=0.5u l=128u
 
 * lead resistors
-xr2p1 gp r2p1 vss rhigh w=0.5u l=128u ; 4 units, lead zero
+xr2p1 gp r2p1 vss rhigh w=0.5u l=128u ; 4 units, zero near 5.5 khz
 xr2p2 r2p1 r2p2 vss rhigh w=0.5u l=128u
 xr2p3 r2p2 r2p3 vss rhigh w=0.5u l=128u
 xr2p4 r2p3 kp vss rhigh w=0.5u l=128u
-xr2n1 gn r2n1 vss rhigh w=0.5u l=128u ; matches xr2p1
+xr2n1 gn r2n1 vss rhigh w=0.5u l=128u ; 4 units, zero near 5.5 khz
 xr2n2 r2n1 r2n2 vss rhigh w=0.5u l=128u
 xr2n3 r2n2 r2n3 vss rhigh w=0.5u l=128u
 xr2n4 r2n3 kn vss rhigh w=0.5u l=128u
 
 * filter capacitor
 * differential to halve the area, halves cross-connected for equal bottom-plate loads
-xcfp kp kn cap_cmim w=13.5u l=13.5u ; 0.27 pf, small so the servo settles within the bypass
-xcfn kn kp cap_cmim w=13.5u l=13.5u ; matches xcfp
+xcfp kp kn cap_cmim w=53.7u l=53.7u ; 4.35 pf, with xcfn 8.7 pf
+xcfn kn kp cap_cmim w=53.7u l=53.7u ; matches xcfp
 
 * bypass switches
 xbpn aop lpf_bypass gp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
@@ -32,11 +56,11 @@ xbnn aon lpf_bypass gn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xbnp aon lpf_bypass_b gn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 
 * degenerated pair
-xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, gm near the degeneration
-xsn fn gn sn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, gm near the degeneration
+xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 1/gm well below the degeneration
+xsn fn gn sn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 1/gm well below the degeneration
 
 * degeneration
-xrd sp sn vss rhigh w=1.5u l=128u ; 116 kohm, high gm keeps the output offset small and the bypass fast
+xrd sp sn vss rhigh w=0.5u l=128u ; one filter unit, so crossover over zero tracks
 
 * tails
 xtsp sp vbn vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.2x the iref diode, 1 ua

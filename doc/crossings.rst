@@ -33,6 +33,46 @@ ff_slow_rc    ff       1.32 V  100 C    wcs       bcs   0.6 V
 
 typ is run as the reference for each bench.
 
+Run on the current blocks
+-------------------------
+
+The last ``make crossings`` ran on the blocks as they stand: CMFB sense pairs of 8/1 um, C_s and
+C_f as cross-connected halves, the Gray-coded sequencer, and the channel bench that reaches each
+input level from its own power-down release and refuses a held output that still moves. The
+figures that these changes moved are below. The chopper, CDS and clock generator figures, the
+sequencer's counts and every bias line and current other than the CMFB's are the same as in the
+first run further down, to the digits printed there.
+
+===============================  =====  =======  ==========  =======  ==========  ==========
+Figure                           typ    ss_cold  ff_hot_low  ff_cold  ss_fast_rc  ff_slow_rc
+===============================  =====  =======  ==========  =======  ==========  ==========
+CMFB phase margin (deg)          71.7   72.3     72.9        71.3     73.2        72.7
+servo phase margin (deg)         85.6   86.5     83.5        84.5     82.3        87.5
+servo bypassed, margin (deg)     98.8   97.7     99.3        99.1     98.6        99.3
+servo loop gain at 1 kHz (dB)    25.2   22.2     28.9        27.7     29.0        23.6
+CMFB tail margin (V)             0.184  0.078    0.177       0.273    0.095       0.297
+quiescent output CM (V)          0.595  0.511    0.543       0.670    0.512       0.678
+vcm (V)                          0.598  0.539    0.540       0.659    0.537       0.660
+===============================  =====  =======  ==========  =======  ==========  ==========
+
+The wider sense pairs give the CMFB tails 65 to 80 mV more margin at the slow crossings, and the
+quiescent common mode now sits 28 mV below vcm at ss_cold (it was 64.5 mV below at full scale in
+the first run, and the tail margin was 13 mV).
+
+The channel bench gave no figure at any crossing. At typ, ss_cold, ff_hot_low, ss_fast_rc and
+ff_slow_rc its extractor refused the -5 mV level, whose held output still moved by 0.58, 0.57,
+0.28, 0.24 and 0.50 mV over the averaged periods from 23 to 31 us. This is the servo's
+re-centring after the bypass, which is still open (design review, R5). At ff_cold ngspice
+stopped with "timestep too small" at 73 us, at a clock edge near the end of the run. The
+full-scale gain, valid error and output levels of the channel below are from the first run, on
+the earlier blocks and the earlier channel bench (-5 mV, then a step to +5 mV, read without a
+settling check).
+
+First run
+---------
+
+The tables below are from the first run, before the CMFB, C_s and C_f changes.
+
 Benches
 -------
 
@@ -262,8 +302,10 @@ The channel works at every crossing. The full-scale gain is at least 34.18 dB (s
 Findings
 --------
 
-No block stops working and no row is missed at the crossings. The following are listed because
-they are worse at a crossing than at the CI corners, or sit at the edge of a device's range.
+In the first run no block stopped working and no row was missed at the crossings. In the run on
+the current blocks the channel gave no settled figure, as described above. The following are
+listed because they are worse at a crossing than at the CI corners, or sit at the edge of a
+device's range.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of the channel was brought up at the typical corner,
-with its cause and the fix that the netlists now carry. Figures are from schematic runs.
+Each entry is a failure met while the channel was brought up at the typical corner and then taken
+over corners and mismatch, with its cause and the fix that the netlists now carry, or the reason that
+no fix was kept. Figures are from schematic runs.
 
 Chopper
 -------
@@ -109,6 +110,44 @@ The operating point failed at slow_cold with the supply already up
 The iref pin was driven far outside the rails at release
    An ideal 5 uA source has no compliance, and the bias block's input switch opens a few ns
    after the source turns on. The bench feeds iref from a PMOS mirror.
+
+Servo after the bypass
+----------------------
+
+The bypass shorted only R1, so C_f still held a fifth of its charge when the bypass ended
+   C_f charged through R2 with a time constant of about 29 us. Under mismatch the servo then
+   re-centred for tens of us after valid, and its correction was integrated on C_L in each window.
+   Five fixed-seed samples at fast_hot at 0 V input held 13.9 to -19.0 mV at 20 us and were still
+   at 0.8 to 3.3 mV of magnitude at 60 us (scratch bench of the held output, schematic).
+
+Three attempts to charge C_f within the bypass, none kept
+   1. Switches across R2, with the original degeneration. With a signal present, aop - aon is a
+      square wave at f_ch, and the switches leave C_f at its value at the instant the bypass ends,
+      not at its mean. The error then decays with the slow low-pass: a +1 mV read at typ crept
+      from 59.49 to 61.81 mV between 45 and 57 us (offset bench, schematic).
+   2. The same switches with a degeneration of about 40 kohm in place of 415 kohm and C_f halved. The channel bench's
+      error when valid rises was 3.5% at slow_cold and 4.4% at slow_hot.
+   3. A low-pass fast enough to settle within the bypass (R1 of four units, C_f of two 0.27 pF
+      halves, degeneration 116 kohm, no switch across R2). At 0 V input the held output was flat
+      from valid on, but the faster servo takes part of the chopped signal: the settled gain fell
+      to 32.2 dB at typ and 29.6 dB at fast_hot, and the noise estimate rose to 38.5 and
+      57.6 nV/rtHz (gain and noise benches, schematic).
+   The servo keeps its first-cut low-pass with C_f as two cross-connected halves, and the fault
+   stays open: the offset and tone rows are judged only on records that have stopped moving. In
+   the sign-off run's offset bench at typ (0 V from release), samples 1 to 5 held -16.8, -38.7,
+   +73.5, +62.9 and -13.7 mV at 15 us and -5.2, -11.7, +21.7, +17.6 and -4.3 mV at 25 us, while the
+   mean of aop - aon over the period before 25 us reached -404 mV in sample 3.
+
+R timing in the clock generator
+-------------------------------
+
+A delay that closes R only late in phi1 stopped every channel transient
+   A trial clock generator closed R 680 to 870 ns after phi1 closed, from an rhigh and MIM ramp
+   started by phi1 and cleared at the clock fall, with a weak-inversion PMOS sense. Its own bench
+   gave R closed for 110 to 301 ns over the four corners and 162.8 nA of power-down current at
+   fast_hot (159.1 nA before). Every channel transient with it stopped with "timestep too small"
+   at or near the moment R closed mid-phase, with 5, 10 and 20 ns step limits, so the tone was
+   never measured and the clock generator is unchanged.
 
 Settled records and run time
 ----------------------------

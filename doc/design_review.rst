@@ -4,8 +4,9 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn. Reviewers worked concrete cases
 through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and the
 CPU time of the longest run) and reported faults with a failing case. A second reading of the plan
-added cases R1 to R4. The table keeps each finding, the fix that the design carries and the bench or
-run that covers it.
+added cases R1 to R4, and a review of the first landed channel, read against its run records, added
+R5 to R11. The table keeps each finding, the fix that the design carries or the reason that it is
+still open, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,54 @@ run that covers it.
      - Held for the plan. The static copy runs with R and H open, and X and the held outputs get
        their DC level from a 1 Tohm shunt on every node.
      - ``noise``
+   * - R5
+     - The bypass shorts only R1 of the servo's low-pass, so C_f holds a fifth of its final charge
+       when the bypass ends. Under mismatch the servo re-centres for tens of us after valid, and
+       its correction is integrated on C_L in each window.
+     - serious
+     - Open. Three attempts are recorded in the design notes: switches across R2 (C_f takes the
+       instantaneous chopped output, not its mean), the same with a stronger degeneration (valid
+       error 3.5 to 4.4% at the slow corners), and a low-pass that settles within the bypass
+       (gain 29.6 dB at fast_hot). The servo keeps its first-cut low-pass, with C_f split.
+     - ``offset``, ``gain``, ``wakeup``, ``channel`` and ``noise``, whose extractors refuse the
+       moving records; listed in ``signoff/pending``
+   * - R6
+     - Offset, tone and gain were averaged over held samples that still moved.
+     - serious
+     - Every settled level is the mean of four periods, which must agree with each other and with
+       the two periods after them within 0.12 mV, the kT/C noise of one reading. Each level of a
+       bench starts from its own power-down release, because a step within a read leaves a
+       servo tail of tens of us.
+     - pytest: a creeping record, a record that peaks and turns back, a peak inside the averaged
+       periods, a settled record with a known offset, both orders of the two releases
+   * - R7
+     - The mismatch run was held at typ alone, and its records were too short for the servo.
+     - serious
+     - Rows ``offset_corners`` and ``tone_corners`` over ten fixed-seed samples at fast_hot and
+       slow_cold. They read only settled records, so they stay open with R5.
+     - ``offset`` at fast_hot and slow_cold
+   * - R8
+     - At the slow corners the common mode of aop and aon sits 40 to 50 mV below vcm and the CMFB
+       tails have little headroom.
+     - minor
+     - The sense pairs are 8/1 um in weak inversion, which lifts their tails by about 60 mV. The
+       channel bench prints the common-mode error and the lowest level of aop and aon.
+     - ``channel``; ``make crossings`` (``block_bias`` prints the CMFB tail margin)
+   * - R9
+     - 4.5 of the 5.1 uV rms of tone come from the 0.3 fF planted on the R line.
+     - minor
+     - Open. A trial clock generator closed R only late in phi1 and met its own bench at every
+       corner, but every channel transient with it stopped with "timestep too small" where R
+       closed mid-phase. The clock generator is unchanged.
+     - ``offset`` (tone); listed in ``signoff/pending``
+   * - R10
+     - Single MIMs for C_s and C_f put the bottom-plate load on one side only once extracted.
+     - minor
+     - C_s and C_f are two cross-connected halves each.
+     - extracted rows, once the core is drawn
+   * - R11
+     - A note said that m = 3 overstates the chopper's mismatch.
+     - correction
+     - The design notes now say that an m group has the sigma of its whole area.
+     - none
+

@@ -21,31 +21,39 @@ after power-down release, then asserts `valid`.
 
 ## Results
 
-All figures below come from one `signoff run signoff/fosse_chop.toml` on the schematic netlists
-(no layout is drawn yet), with estimated wire loads, at the corners of the specification: typ (tt,
-1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 100 C) and fast_hot (ff, 1.32 V,
-100 C). Offset and tone are the worst of 30 fixed-seed mismatch samples at typ. Noise is an estimate
-from .noise, folded through the CDS window and sampling, plus the CDS kT/C, because ngspice has no
-periodic noise analysis.
+All figures below come from one `signoff run signoff/fosse_chop.toml` of this tree on the schematic
+netlists (no layout is drawn yet), with estimated wire loads, at the corners of the specification:
+typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 100 C) and fast_hot (ff,
+1.32 V, 100 C). Each level that a bench reads is the mean of four clock periods, which must agree
+with each other and with the two periods after them within 0.12 mV (the kT/C noise of one held
+reading), and each level starts from its own power-down release. The DC servo still re-centres for
+tens of us after its bypass ends (design review R5, open after three recorded attempts), so every
+bench that reads a held level refuses its record and gives no figure. The earlier figures of those
+rows were averaged over records that still moved, and are withdrawn.
 
 | row | limit | typ | worst | at | bench |
 |---|---|---|---|---|---|
-| settled gain | >= 30 dB | 35.39 dB | 33.75 dB | slow_hot | gain |
-| full-scale gain of the whole channel after valid | >= 30 dB | 35.39 dB | 33.73 dB | slow_hot | channel |
-| residual input offset, untrimmed | <= 100 uV | | 24.0 uV | typ, 30 samples | offset |
-| input-referred tone at f_ch | <= 10 uV rms | | 5.11 uV | typ, 30 samples | offset |
-| wake-up to within 1%, 1 mV input | <= 20 us (stretch 10) | 15.98 us | 15.98 us | every corner | wakeup |
-| input-referred noise at 1 kHz | <= 60 nV/rtHz (stretch 35) | 26.4 nV/rtHz | 33.9 nV/rtHz | fast_hot | noise |
+| settled gain | >= 30 dB | no figure | | every corner, +1 mV read moves 0.12 to 0.17 mV | gain |
+| full-scale gain of the whole channel after valid | >= 30 dB | no figure | | every corner | channel |
+| residual input offset, untrimmed | <= 100 uV | | no figure | 0 V level moves in all 30 samples | offset |
+| input-referred tone at f_ch | <= 10 uV rms | | no figure | as the offset | offset |
+| wake-up to within 1%, 1 mV input, after a -5 mV read | <= 20 us (stretch 10) | no figure | | every corner, final level moves 0.7 to 1.1 mV | wakeup |
+| input-referred noise at 1 kHz | <= 60 nV/rtHz (stretch 35) | no figure | | every corner, its gain level moves | noise |
 | power-down current, clock running | <= 300 nA | | 159 nA | fast_hot | powerdown |
-| active supply current | <= 150 uA | 63.7 uA | | typ | supply |
-| CMFB phase margin, R closed and open | >= 45 deg | 73.6 deg | 73.6 deg | typ | cmfb_loop |
-| servo phase margin, low-pass in place | >= 45 deg | 85.7 deg | 83.2 deg | fast_hot | dc_loop |
-| servo phase margin, low-pass bypassed | >= 45 deg | 98.8 deg | 97.9 deg | slow_hot | dc_loop |
-| held output error when valid rises (project row) | <= 1% | 0.70% | 0.70% | typ | channel |
+| active supply current | <= 150 uA | 63.8 uA | | typ | supply |
+| CMFB phase margin, R closed and open | >= 45 deg | 71.7 deg | 71.7 deg | typ | cmfb_loop |
+| servo phase margin, low-pass in place | >= 45 deg | | 83.2 deg | fast_hot | dc_loop |
+| servo phase margin, low-pass bypassed | >= 45 deg | | 98.0 deg | slow_hot | dc_loop |
 | servo loop gain at 1 kHz (project row) | >= 20 dB | 25.2 dB | 21.9 dB | slow_cold | dc_loop |
+| held output error when valid rises (project rows, channel and 30 samples) | <= 1% | no figure | | | channel, offset |
+| offset and tone over 10 samples at fast_hot and slow_cold (project rows) | <= 100 uV, <= 10 uV | no figure | | | offset |
+| wake-up and settled gain over the 30 samples at typ (project rows) | <= 20 us, >= 30 dB | no figure | | | offset |
 
-The channel bench also prints the phase gaps and the common mode of aop and aon. The model, the sequencer's own bench and its flow are
-not built yet, and their rows stand in `signoff/pending`.
+The channel bench also prints the phase gaps, the common mode of aop and aon, its error against vcm
+and the lowest level of aop or aon. The records behind the missing figures are described in
+`doc/design_notes.rst`. The model, the sequencer's own bench and its flow are not built yet, and
+their rows, with every row above that has no figure, stand in `signoff/pending`. That run took
+157.5 CPU-minutes (29 minutes of wall time on 8 cores).
 
 ## Use
 
@@ -53,11 +61,13 @@ Two commands set up a fresh machine and run the work:
 
 | command | what it does |
 |---|---|
-| `make sim-typ` | synthesises the sequencer and runs the whole channel at the typical corner (`signoff sim ... channel --corner typ`), printing its figures |
+| `make sim-typ` | synthesises the sequencer and runs the whole channel at the typical corner (`signoff sim ... channel --corner typ`), printing its figures, or the reason that its record gives none |
 | `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-`make wake` runs the wake-up bench at typical, and `make leakage` prints the leakage of each kit cell
-in its power-down state at fast_hot. CI runs `.ci/run`, which installs the Python packages in a
+`make wake` runs the wake-up bench at typical, `make leakage` prints the leakage of each kit cell
+in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
+channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
+`doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages in a
 virtual environment under `build/`, calls `make test` and prints `signoff/pending`.
 
 ## Tools
@@ -89,7 +99,7 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 | `cells/` | one subcircuit a block: chopper, amp (with the servo in servo.spice), cmfb, core, cds, bias, clockgen, and the top fosse_chop |
 | `rtl/sequencer.sv` | the wake-up sequencer |
 | `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
-| `benches/` | ngspice benches of the channel and of the feedback loops |
+| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), and the crossing corners |
 | `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
