@@ -125,8 +125,8 @@ Three attempts to charge C_f within the bypass, none kept
       square wave at f_ch, and the switches leave C_f at its value at the instant the bypass ends,
       not at its mean. The error then decays with the slow low-pass: a +1 mV read at typ crept
       from 59.49 to 61.81 mV between 45 and 57 us (offset bench, schematic).
-   2. The same switches with a degeneration of about 40 kohm in place of 415 kohm and C_f halved. The channel bench's
-      error when valid rises was 3.5% at slow_cold and 4.4% at slow_hot.
+   2. The same switches with a degeneration of about 40 kohm in place of 415 kohm and C_f halved.
+      The channel bench's error when valid rises was 3.5% at slow_cold and 4.4% at slow_hot.
    3. A low-pass fast enough to settle within the bypass (R1 of four units, C_f of two 0.27 pF
       halves, degeneration 116 kohm, no switch across R2). At 0 V input the held output was flat
       from valid on, but the faster servo takes part of the chopped signal: the settled gain fell
