@@ -132,6 +132,13 @@ Three attempts to charge C_f within the bypass, none kept
       from valid on, but the faster servo takes part of the chopped signal: the settled gain fell
       to 32.2 dB at typ and 29.6 dB at fast_hot, and the noise estimate rose to 38.5 and
       57.6 nV/rtHz (gain and noise benches, schematic).
+   A fourth variant, with R1 of five units, C_f of two 0.18 pF halves and a degeneration of about
+   270 kohm, held the 0 V output flat over five samples at typ and at fast_hot (0.5 to 3 uV of
+   movement from 30 to 60 us, scratch bench), with a gain of 33.9 dB at typ and 32.8 dB at
+   slow_hot and a noise estimate of 31.8 and 44.7 nV/rtHz at typ and fast_hot (gain and noise
+   benches as they stood before the settled extraction). With the settled extraction its +1 mV
+   and -5 mV reads at typ still moved by 0.22 and 0.47 mV over the averaged periods (gain and
+   channel benches), so it was not taken into the sign-off run. It is the nearest to a fix.
    The servo keeps its first-cut low-pass with C_f as two cross-connected halves, and the fault
    stays open: the offset and tone rows are judged only on records that have stopped moving. In
    the sign-off run's offset bench at typ (0 V from release), samples 1 to 5 held -16.8, -38.7,
