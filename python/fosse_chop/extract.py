@@ -62,18 +62,29 @@ def segment_mean(time, held, edges, segment):
     return settled_window(time, held, edges, segment)[0]
 
 
+def settled_levels(record, levels, vdd, tolerance=20e-6):
+    """Settled window of the held output at each stimulus level, and the clock's rising edges.
+
+    Each window is (mean, start, end, level), the level being the stimulus
+    segment's own mean.
+    """
+    segments = steps(record["time"], record["vin"], tolerance / 4)
+    edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
+    windows = []
+    for level in levels:
+        segment = segment_at(segments, level, tolerance)
+        windows.append(settled_window(record["time"], record["out"], edges, segment) + (segment[2],))
+    return windows, edges
+
+
 def step_gain(record, low, high, vdd, tolerance=20e-6):
     """Signed gain between two input levels, from the held differential output.
 
     record holds time, clk, vin (differential stimulus) and out (outp - outn).
     """
-    segments = steps(record["time"], record["vin"], tolerance / 4)
-    first = segment_at(segments, low, tolerance)
-    second = segment_at(segments, high, tolerance)
-    edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
-    out_low = segment_mean(record["time"], record["out"], edges, first)
-    out_high = segment_mean(record["time"], record["out"], edges, second)
-    return (out_high - out_low) / (second[2] - first[2])
+    windows, _ = settled_levels(record, (low, high), vdd, tolerance)
+    (out_low, _, _, level_low), (out_high, _, _, level_high) = windows
+    return (out_high - out_low) / (level_high - level_low)
 
 
 def gain_db(gain):
@@ -90,16 +101,18 @@ def offset_and_gain(record, step, vdd, tolerance=20e-6):
     held output at 0 V divided by the gain, so a channel of inverted
     polarity reports an offset of the opposite sign.
     """
-    segments = steps(record["time"], record["vin"], tolerance / 4)
-    zero = segment_at(segments, 0.0, tolerance)
-    stepped = segment_at(segments, step, tolerance)
-    edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
-    out_zero = segment_mean(record["time"], record["out"], edges, zero)
-    out_step = segment_mean(record["time"], record["out"], edges, stepped)
-    gain = (out_step - out_zero) / (stepped[2] - zero[2])
+    offset, gain, _, _, _ = _offset_window(record, step, vdd, tolerance)
+    return offset, gain
+
+
+def _offset_window(record, step, vdd, tolerance):
+    """Offset and gain as offset_and_gain, with the 0 V level's settled span and the clock edges."""
+    windows, edges = settled_levels(record, (0.0, step), vdd, tolerance)
+    (out_zero, start, end, level_zero), (out_step, _, _, level_step) = windows
+    gain = (out_step - out_zero) / (level_step - level_zero)
     if gain == 0:
         raise MeasurementError("zero gain")
-    return out_zero / gain, gain
+    return out_zero / gain, gain, start, end, edges
 
 
 def tone_rms(time, signal, frequency, end, periods):
@@ -127,11 +140,7 @@ def offset_tone(record, step, vdd, tolerance=20e-6):
     The tone is taken over the same settled periods of the 0 V segment as
     the offset.
     """
-    offset, gain = offset_and_gain(record, step, vdd, tolerance)
-    segments = steps(record["time"], record["vin"], tolerance / 4)
-    zero = segment_at(segments, 0.0, tolerance)
-    edges = crossings(record["time"], record["clk"], vdd / 2, rising=True)
-    _, start, end = settled_window(record["time"], record["out"], edges, zero)
+    offset, gain, start, end, edges = _offset_window(record, step, vdd, tolerance)
     frequency = 1 / float(np.median(np.diff(edges)))
     periods = int(round((end - start) * frequency))
     tone = tone_rms(record["time"], record["out"], frequency, end, periods)
