@@ -95,3 +95,34 @@ def test_wakeup_bench_with_no_release_at_1_mv_fails(run_folder, capsys):
     write_wrdata(run_folder / "wave.txt", record, ("clk", "pd", "vin", "out"))
     assert post.main(["wakeup"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def write_window(folder, frequency, response):
+    with open(folder / "window.txt", "w") as file:
+        file.write("frequency re im\n")
+        for f, value in zip(frequency, response):
+            file.write(f"{f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+
+
+def test_window_bench_reads_the_gain_at_f_ch(run_folder, capsys):
+    # one pole at 100 khz under a gain of 200: |H(500 khz)| = 200 / sqrt(26) = 39.2, 31.87 dB
+    frequency = np.logspace(4, 7, 121)
+    write_window(run_folder, frequency, 200 / (1 + 1j * frequency / 100e3))
+    assert post.main(["window"]) == 0
+    assert figures(capsys.readouterr().out)["window_gain_db"] == pytest.approx(31.87, abs=0.05)
+
+
+def test_window_bench_refuses_a_sweep_that_misses_f_ch(run_folder, capsys):
+    frequency = np.logspace(4, 5, 41)
+    write_window(run_folder, frequency, 200 / (1 + 1j * frequency / 100e3))
+    assert post.main(["window"]) == 1
+    assert "outside the sweep" in capsys.readouterr().err
+
+
+def test_window_bench_fails_without_its_record(run_folder, capsys):
+    assert post.main(["window"]) == 1
+
+
+def test_window_bench_fails_on_a_garbled_record(run_folder, capsys):
+    (run_folder / "window.txt").write_text("frequency re im\n1e4 0.5\n2e4 x y\n")
+    assert post.main(["window"]) == 1

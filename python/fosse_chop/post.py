@@ -128,6 +128,14 @@ def dc_loop(folder, vdd, arguments):
     return figures
 
 
+def window(folder, vdd, arguments):
+    sweep = read_wrdata(folder / "window.txt", ("re", "im"), scale="frequency")
+    gain = loop.gain_at(sweep["frequency"], sweep["re"] + 1j * sweep["im"], arguments.at)
+    if gain == 0:
+        raise MeasurementError("zero window gain")
+    return {"window_gain_db": 20 * np.log10(gain)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fosse_chop.post")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -140,6 +148,7 @@ def main(argv=None):
         command.add_argument("--periods", type=int, default=periods)
     commands.add_parser("cmfb_loop")
     commands.add_parser("dc_loop")
+    commands.add_parser("window").add_argument("--at", type=float, default=500e3)
     noise_command = commands.choices["noise"]
     noise_command.add_argument("--at", type=float, default=1e3)
     noise_command.add_argument("--clock", type=float, default=500e3)
@@ -150,7 +159,7 @@ def main(argv=None):
 
     handlers = {"channel": channel, "offset": offset, "wakeup": wakeup,
                 "powerdown": current, "supply": current, "noise": noise_figure,
-                "cmfb_loop": cmfb_loop, "dc_loop": dc_loop}
+                "cmfb_loop": cmfb_loop, "dc_loop": dc_loop, "window": window}
     try:
         figures = handlers[arguments.bench](_folder(), _vdd(), arguments)
     except MeasurementError as error:
