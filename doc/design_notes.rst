@@ -145,6 +145,27 @@ Three attempts to charge C_f within the bypass, none kept
    +73.5, +62.9 and -13.7 mV at 15 us and -5.2, -11.7, +21.7, +17.6 and -4.3 mV at 25 us, while the
    mean of aop - aon over the period before 25 us reached -404 mV in sample 3.
 
+A zero input during the bypass left the chopped output off centre, so it was not kept
+   The fifth attempt closed both chopper phases while lpf_bypass was high, so that the amplifier
+   saw no input while the servo settled, and shorted R1 and R2 so that C_f sat on the output. C_f
+   became two 1 pF halves behind three units of R2 and 17 of R1, the degeneration about 100 kohm
+   with 2 uA tails, so that the bypass loop settled in about 1 us. The clock generator kept its
+   20 cells by forcing the phase drivers from lpf_bypass, merging the valid clamp into one and3
+   cell, and clocking the sequencer from phi1 ahead of the override (inverted, with the sequencer's
+   edges swapped). At 0 V the held output settled within three periods of the bypass end (offset
+   bench, typ, six fixed-seed samples, schematic), but the first of those periods still fell in
+   the averaged window, which moved by 0.13 to 0.19 mV. With a signal it failed. The first step
+   after the bypass was 0.42 of half a full step (12.7 against 30 mV for +1 mV), because the CDS
+   reset and the charge on C_s carry a state from the last chopped period that a zero input does
+   not recreate. The mean of aop - aon was left 12 mV (+1 mV read) and 59 mV (-5 mV read) off its
+   settled value, and the servo loop, with 59 deg of phase margin (dc_loop, typ), rang at about
+   25 kHz while it removed it. The held -5 mV read rose from -207 mV at 13 us to -312 mV at 31 us
+   (channel bench, typ), and the wake-up read after a power-down moved 1.37 mV over its averaged
+   periods. With the fourth variant's servo in place of this one, the +1 mV read peaked at
+   51.59 mV at 49 us and fell to 51.43 mV by 55 us. A buffer on phi1 as the sequencer's clock
+   stopped ngspice with "timestep too small" as phi1 rose in four of four samples; the inverting
+   NAND2 ran.
+
 R timing in the clock generator
 -------------------------------
 

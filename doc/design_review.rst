@@ -121,7 +121,9 @@ still open, and the bench or run that covers it.
      - Open. Three attempts are recorded in the design notes: switches across R2 (C_f takes the
        instantaneous chopped output, not its mean), the same with a stronger degeneration (valid
        error 3.5 to 4.4% at the slow corners), and a low-pass that settles within the bypass
-       (gain 29.6 dB at fast_hot). The servo keeps its first-cut low-pass, with C_f split.
+       (gain 29.6 dB at fast_hot). A fifth, a zero input during the bypass with C_f precharged on
+       the output, settled the 0 V read but left the chopped output 0.42 of a half step off centre
+       and the servo ringing. The servo keeps its first-cut low-pass, with C_f split.
      - ``offset``, ``gain``, ``wakeup``, ``channel`` and ``noise``, whose extractors refuse the
        moving records; listed in ``signoff/pending``
    * - R6
