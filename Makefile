@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
 CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
 
-.PHONY: build sim-typ wake leakage crossings test pytest signoff clean
+.PHONY: build layout sim-typ wake leakage crossings test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -16,6 +16,10 @@ build/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl
 build/sequencer.spice: build/sequencer.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice --top sequencer \
 	  --ports "clk rst_n cds_hold lpf_bypass valid vdd vss" --out $@
+
+layout:
+	mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/layout/core.gds
 
 sim-typ: build
 	signoff sim signoff/fosse_chop.toml channel --corner typ
