@@ -39,6 +39,15 @@ SHORT_GATE = 0.6
 
 PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd vss".split()
 
+# the halves of each pair go to opposite ends of every channel and of the spines, which keeps
+# differential coupling off the folding nodes and the outputs
+PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb ka kb sp sn x y ta tb ta2 tb2".split()
+
+
+def order(nets):
+    side = {net: 2 * (i % 2) for i, net in enumerate(PAIRS)}
+    return sorted(nets, key=lambda net: (side.get(net, 1), net))
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
@@ -227,7 +236,7 @@ def res_row(y):
 
 
 def channel(terminals, y):
-    nets = sorted({net for _, _, net in terminals})
+    nets = order({net for _, _, net in terminals})
     tracks = {net: y + 1.0 + i * TRACK_PITCH for i, net in enumerate(nets)}
     for x, y0, net in terminals:
         ty = tracks[net]
@@ -240,7 +249,7 @@ def channel(terminals, y):
 def cap_rows(y):
     rows = []
     for pattern in CAP_ROWS:
-        nets = sorted({net for letter in pattern for net in CAPS[letter][:2]})
+        nets = order({net for letter in pattern for net in CAPS[letter][:2]})
         cy = y + 0.5 + (len(nets) - 1) * CAP_TRACK_PITCH + 4.1
         tracks = {net: cy - 4.1 - i * CAP_TRACK_PITCH for i, net in enumerate(nets)}
         ends = {net: [] for net in nets}
@@ -293,7 +302,7 @@ uses = {}
 for tracks, _ in channels + cap_channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spined = sorted(net for net in uses if uses[net] > 1 or net in PORTS)
+spined = order(net for net in uses if uses[net] > 1 or net in PORTS)
 spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spined)}
 levels = {net: [] for net in spined}
 pin_y = max(max(t.values()) for t, _ in channels + cap_channels) + 3.0
