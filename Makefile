@@ -21,10 +21,10 @@ layout:
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core.py build/layout/core.gds
 
-sim-typ: build
+sim-typ: build layout
 	signoff sim signoff/fosse_chop.toml channel --corner typ
 
-wake: build
+wake: build layout
 	signoff sim signoff/fosse_chop.toml wakeup --corner typ
 
 benches/cell_leakage.sp: benches/cell_leakage_states.txt scripts/leakage_deck.py
@@ -34,14 +34,14 @@ leakage: benches/cell_leakage.sp
 	signoff sim signoff/fosse_chop.toml cell_leakage --corner fast_hot
 
 # every block bench and the channel at the crossings of the ranges, outside CI
-crossings: build
+crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -11,11 +11,7 @@ xclockgen clk pd cds_hold lpf_bypass_seq valid_seq clk_seq rst_n vdd_dig phi1 ph
 + lpf_bypass lpf_bypass_b valid pd_b vdd vss clockgen
 xsequencer clk_seq rst_n cds_hold lpf_bypass_seq valid_seq vdd_dig vss sequencer
 
-* estimated wire loads
-xwire_ap ap vss cparasitic c=15f
-xwire_an an vss cparasitic c=15f
-xwire_aop aop vss cparasitic c=20f
-xwire_aon aon vss cparasitic c=20f
+* estimated wire loads outside the drawn core
 xwire_vcm vcm vss cparasitic c=40f
 xwire_vbn vbn vss cparasitic c=30f
 xwire_vbp vbp vss cparasitic c=30f

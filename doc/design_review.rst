@@ -158,8 +158,9 @@ still open, and the bench or run that covers it.
    * - R10
      - Single MIMs for C_s and C_f put the bottom-plate load on one side only once extracted.
      - minor
-     - C_s and C_f are two cross-connected halves each.
-     - extracted rows, once the core is drawn
+     - C_s and C_f are two cross-connected halves each, in the schematic and in the drawn core.
+     - LVS of the core (``signoff/core.toml``), and the planted fault that draws the C_s halves the
+       same way round
    * - R11
      - A note said that m = 3 overstates the chopper's mismatch.
      - correction
