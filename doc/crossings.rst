@@ -5,8 +5,9 @@ The corners that CI runs (typ, slow_cold, slow_hot, fast_hot) take the ends of t
 temperature and process ranges together. The crossings below take them against each other: slow
 devices cold, fast devices hot at the low supply, fast devices cold at the high supply, and the
 passives at the opposite end from the transistors. Each block is run alone in its shortest bench,
-loaded by its next stage, and the whole channel is run once at each crossing. All figures are from
-the schematic netlists with estimated wire loads.
+loaded by its next stage, and the whole channel is run once at each crossing. The figures are from
+the schematic netlists with estimated wire loads, except the channel's in the last run, whose core
+is the extracted layout.
 
 ``make crossings`` runs every bench below at every crossing with ``signoff sim`` on
 ``benches/crossings.toml``, two ngspice runs at a time, and prints the figures and the table of the
@@ -59,7 +60,13 @@ The wider sense pairs give the CMFB tails 65 to 80 mV more margin at the slow cr
 quiescent common mode now sits 28 mV below vcm at ss_cold (it was 64.5 mV below at full scale in
 the first run, and the tail margin was 13 mV).
 
-The channel bench gave no figure at any crossing. At typ, ss_cold, ff_hot_low, ss_fast_rc and
+The channel bench now runs on the extracted core (``doc/layout.rst``), and in the last run it gave
+no figure at any crossing. Its extractor refused the -5 mV level, whose held output still moved by
+0.138, 0.243, 0.123, 0.162, 0.138 and 0.133 mV over the averaged periods from 23 to 31 us at typ,
+ss_cold, ff_hot_low, ff_cold, ss_fast_rc and ff_slow_rc, against 0.12 mV. Every channel transient
+ran to its end. The loop and block figures above are from the same run, and the loop benches still
+include the core's schematic. In the run before it, on the schematic core with its estimated wire
+loads, the channel bench gave no figure at any crossing either. At typ, ss_cold, ff_hot_low, ss_fast_rc and
 ff_slow_rc its extractor refused the -5 mV level, whose held output still moved by 0.58, 0.57,
 0.28, 0.24 and 0.50 mV over the averaged periods from 23 to 31 us. This is the servo's
 re-centring after the bypass, which is still open (design review, R5). At ff_cold ngspice
