@@ -11,8 +11,8 @@ is the extracted layout.
 
 ``make crossings`` runs every bench below at every crossing with ``signoff sim`` on
 ``benches/crossings.toml``, two ngspice runs at a time, and prints the figures and the table of the
-rows that hold at every crossing. One run takes about 9 minutes of wall time, most of it the six
-channel transients. The configuration sits outside ``signoff/`` so that CI does not run it, and it
+rows that hold at every crossing. The last run, with six ngspice runs at a time in place of two,
+took about 12 minutes of wall time, most of it the six channel transients. The configuration sits outside ``signoff/`` so that CI does not run it, and it
 holds the same ``[spice]``, ``[library]`` and ``[[cell]]`` entries as ``signoff/fosse_chop.toml``.
 Records are left in ``build/signoff/crossings/spec/BENCH/CROSSING``.
 
