@@ -203,10 +203,10 @@ Looser simulator settings stopped the channel transient
    or at a clock edge, and a 200 ns step limit (8% fewer time points) stopped at 63 us in the
    channel bench. The benches keep reltol = 1e-4 with a 20 ns step limit.
 
-The extracted core made the sign-off run 235 CPU-minutes long
+The extracted core made the sign-off run 235 to 298 CPU-minutes long
    Magic's capacitance extraction gives the core 946 capacitors, most of them couplings between
    its nets, and the channel transient at typ took 242 s of CPU on the extracted core against
    200 s on the schematic (one run each, two runs on the machine). The whole sign-off run went
-   from 151 to 235 CPU-minutes (clean-clone CI, 8 cores). Stopping the sequencer's clock once
+   from 151 to 235 and 298 CPU-minutes in two clean-clone CI runs of the same tree (8 cores). Stopping the sequencer's clock once
    valid is set saved 1% (198 against 201 s on the schematic channel) and a 50 ns step limit 8%
    (gain bench at the four corners), so neither was kept.

@@ -57,7 +57,8 @@ LVS. The channel bench also prints the phase gaps, the common mode of aop and ao
 against vcm and the lowest level of aop or aon. The records behind the missing figures are
 described in `doc/design_notes.rst`. The model, the sequencer's own bench and its flow are not
 built yet, and their rows, with every row above that has no figure, stand in `signoff/pending`.
-The CI run took 235 CPU-minutes (37 minutes of wall time on 8 cores), over the aim of about 150.
+Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
+cores), over the aim of about 150.
 
 ## Use
 
