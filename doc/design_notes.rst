@@ -166,6 +166,16 @@ A zero input during the bypass left the chopped output off centre, so it was not
    stopped ngspice with "timestep too small" as phi1 rose in four of four samples; the inverting
    NAND2 ran.
 
+Why the servo moves after every change of input (analysis, not simulated)
+   R loads aop and aon with C_cds during phi1 only, so the chopped output is not the same shape
+   in the two halves of a period. Charge balance fixes the level at which R closes, while the
+   servo holds the time average of aop - aon, and that average sits away from the reset level by
+   an amount proportional to the input. Every change of input, and the end of the bypass, then
+   leaves the servo to move the waveform by that amount at its own slow rate, and the CDS reads
+   its correction as signal. A servo that sensed the output at the end of phi1 and at the end of
+   phi2, weighted C_L against C_L + C_cds, would not see the input at all. This is an estimate
+   from the charge on the two nodes and has not been built or simulated.
+
 R timing in the clock generator
 -------------------------------
 
@@ -176,6 +186,22 @@ A delay that closes R only late in phi1 stopped every channel transient
    fast_hot (159.1 nA before). Every channel transient with it stopped with "timestep too small"
    at or near the moment R closed mid-phase, with 5, 10 and 20 ns step limits, so the tone was
    never measured and the clock generator is unchanged.
+
+Wake-up stretch
+---------------
+
+A one-flip-flop synchroniser and N_B = 1 moved the step two periods earlier but not the tail
+   With one synchroniser stage and one bypass clock, the held output 10 us after the release with
+   +1 mV was 49.9 mV against 31.7 mV with the present sequencer, and both were still creeping by
+   0.15 and 0.18 mV a period 32 us after the release (58.8 and 58.7 mV). The wake-up bench gives
+   no figure for either, because the final level moves 0.98 and 1.10 mV over its averaged periods
+   (wakeup bench, typ, extracted core, one run each).
+
+A faster servo during the bypass left a larger tail
+   Switches across R2 as well as R1 during the bypass, with the same one-flip-flop synchroniser
+   and N_B = 1, gave 42.8 mV 10 us after the release and a final level still moving 2.60 mV over
+   the averaged periods (wakeup bench, typ, schematic). C_f leaves the bypass at the instantaneous
+   chopped output, as in the first attempt at the servo's bypass.
 
 Settled records and run time
 ----------------------------
