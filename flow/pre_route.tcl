@@ -1,0 +1,3 @@
+# fill goes in before detailed routing so that the router sees it
+filler_placement $::env(FILL_CELLS)
+check_placement
