@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
 CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
 
-.PHONY: build layout sim-typ wake leakage crossings test pytest signoff clean
+.PHONY: build layout sim-typ wake leakage crossings flow test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -37,6 +37,10 @@ leakage: benches/cell_leakage.sp
 crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
+
+# the sequencer through the kit's OpenROAD flow to detailed route, timed and checked (build/flow), outside CI
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
