@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
 CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
 
-.PHONY: build layout sim-typ wake leakage crossings test pytest signoff clean
+.PHONY: build layout sim-typ wake leakage crossings test pytest signoff clean logic logic-bench
 
 build: build/sequencer.spice
 
@@ -37,6 +37,14 @@ leakage: benches/cell_leakage.sp
 crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
+
+# the sequencer's own logic bench and reset test (Icarus), on the RTL and on the gate netlist;
+# fails unless both counts are zero. The sequencer's flow goes next to logic-bench as a prerequisite
+# of logic.
+logic: logic-bench
+
+logic-bench: build
+	PYTHONPATH=python $(PYTHON) -m fosse_chop.logic --out build/logic --check
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -55,8 +55,12 @@ The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports)
 74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS, its planted layout fault caught by
 LVS. The channel bench also prints the phase gaps, the common mode of aop and aon, its error
 against vcm and the lowest level of aop or aon. The records behind the missing figures are
-described in `doc/design_notes.rst`. The model, the sequencer's own bench and its flow are not
-built yet, and their rows, with every row above that has no figure, stand in `signoff/pending`.
+described in `doc/design_notes.rst`. The sequencer's own logic bench (`benches/logic/`, the
+`logic` bench of `signoff/fosse_chop.toml`, rows logic_bench and logic_reset) gave 0 failed checks
+and 0 reset failures on the RTL and on the gate netlist in `signoff sim` at typ, before any CI run
+of it, and its planted fault (the bypass decoded with `<=`) fails it with 68. The model and the
+sequencer's flow are not built yet, and their rows, with every row above that has no figure, stand
+in `signoff/pending`.
 Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
 cores), over the aim of about 150.
 
@@ -69,7 +73,8 @@ Two commands set up a fresh machine and run the work:
 | `make sim-typ` | synthesises the sequencer, draws the core and runs the whole channel at the typical corner (`signoff sim ... channel --corner typ`), printing its figures, or the reason that its record gives none |
 | `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-`make layout` draws the amplifier core into `build/layout/core.gds` (`doc/layout.rst`), `make wake`
+`make logic` runs the sequencer's logic bench and reset test in Icarus Verilog (on the RTL and on
+the gate netlist, `python/fosse_chop/logic.py`), `make layout` draws the amplifier core into `build/layout/core.gds` (`doc/layout.rst`), `make wake`
 runs the wake-up bench at typical, `make leakage` prints the leakage of each kit cell
 in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
 channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
@@ -83,6 +88,7 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 | `signoff` | the project's sign-off. Its last line decides: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with `read_slang` | synthesis of the sequencer |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the sequencer's logic bench and reset test, with the kit's Verilog cell models |
 | KLayout's Python module under `$PYTHON_EXE` | the core's layout script |
 | Python 3 with numpy and pytest (`requirements.txt`) | the extractors and their tests |
 | IHP SG13G2 under `$PDK_ROOT` | devices, standard cells and corners |
@@ -107,7 +113,7 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 | `rtl/sequencer.sv` | the wake-up sequencer |
 | `layout/` | the klayout.db script that draws the core, and the one that draws its picture |
 | `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
-| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), and the crossing corners |
+| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), and the crossing corners; `benches/logic/` the sequencer's SystemVerilog bench around a model of the analog side, and its reset test |
 | `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
