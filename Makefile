@@ -38,9 +38,7 @@ crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
 
-# the sequencer's own logic bench and reset test (Icarus), on the RTL and on the gate netlist;
-# fails unless both counts are zero. The sequencer's flow goes next to logic-bench as a prerequisite
-# of logic.
+# sequencer logic bench and reset test, and later its flow
 logic: logic-bench
 
 logic-bench: build

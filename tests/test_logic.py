@@ -7,16 +7,9 @@ import pytest
 
 from fosse_chop import logic
 
-CLEAN = """case release 0.3 ns after clk rise      release    0.300 ns after a clk rise
-failures = 0
-benches/logic/sequencer_tb.sv:402: $finish called at 1702171000 (1ps)
-"""
-
-TWO_FAILED = """FAIL at 53150.300 ns [release 0.3 ns after clk rise] lpf_bypass high for 5 rising edges
-case release 0.3 ns after clk rise      release    0.300 ns after a clk rise
-FAIL at 101155.000 ns [release 5.0 ns after clk rise] lpf_bypass high for 5 rising edges
-failures = 2
-"""
+CASES = Path(__file__).parent / "cases"
+CLEAN = (CASES / "logic_clean.txt").read_text()
+TWO_FAILED = (CASES / "logic_two_failed.txt").read_text()
 
 
 def test_known_answers():
@@ -56,7 +49,7 @@ def test_count_against_fail_lines():
 
 
 def fake_tools(outputs):
-    """A stand-in for subprocess.run: iverilog succeeds, vvp prints the next of `outputs`."""
+    # iverilog succeeds, and each vvp prints the next output
     remaining = list(outputs)
 
     def run(command, **kwargs):

@@ -1,10 +1,3 @@
-// Reset test of the sequencer, for the RTL and for the gate netlist with the kit's cell models.
-//
-// At power-up every flip-flop is unknown and rst_n is unknown too. Once rst_n is low, cds_hold,
-// lpf_bypass and valid must be known and at their reset levels 1, 1 and 0, whatever the clock does,
-// and they must stay known at every edge and every change through the whole sequence that follows
-// the release, through a reset again in the middle of it and after valid. Failures print a line
-// starting with FAIL; the last line is "reset_failures = N".
 `timescale 1ns/1ps
 
 module reset_tb;
@@ -41,7 +34,7 @@ module reset_tb;
     #(T / 2) clk = ~clk;
   end
 
-  // once reset has been applied, every change and every clock edge is checked
+  // known outputs after reset
   always @(cds_hold or lpf_bypass or valid or clk)
     if (in_reset) begin
       #(0.01);
@@ -58,7 +51,6 @@ module reset_tb;
     check_reset_levels("1 ns after rst_n fell");
   endtask
 
-  // release rst_n a little after a clk edge, and run until the sequence has ended
   task automatic release_and_run(string name, int periods);
     step = name;
     @(posedge clk);
@@ -79,7 +71,7 @@ module reset_tb;
     if (cds_hold !== 1'b0 || lpf_bypass !== 1'b0 || valid !== 1'b1)
       fail("not at the final levels 0 0 1 after 16 clocks");
 
-    // reset in the middle of the count: after the synchroniser, before the bypass ends
+    // reset after valid and in the middle of the count
     apply_reset("reset after valid");
     repeat (2) @(posedge clk);
     release_and_run("release after a reset after valid", 3);
@@ -90,13 +82,13 @@ module reset_tb;
     if (cds_hold !== 1'b0 || lpf_bypass !== 1'b0 || valid !== 1'b1)
       fail("not at the final levels 0 0 1 after 16 clocks");
 
-    // a clock that is unknown while reset is held must not make the outputs unknown
+    // unknown clock in reset
     apply_reset("reset with an unknown clock");
     run_clk = 1'b0;
     #(T);
     clk = 1'bx;
     #(T);
-    in_reset = 1'b0;    // the clock itself is not checked as an output
+    in_reset = 1'b0;
     clk = 1'b1;
     #(1.0);
     in_reset = 1'b1;

@@ -1,15 +1,3 @@
-// Self-checking bench of the wake-up sequencer around the model of the analog side.
-//
-// Every case releases pd (or pulses it) and watches the whole sequence that follows. The sequencer
-// counts the rising edges of seq_clk, the copy of phi1 that rises once the hold pulse h has ended
-// (T_H + T_GAP after each clk rise); edges are counted from the release of its reset rst_n:
-//   cds_hold    high for HOLD_EDGES   = 2 edges (the reset synchroniser; cds_hold = !run_n)
-//   lpf_bypass  high for BYPASS_EDGES = 2 + N_B edges
-//   valid       rises at the first falling edge after VALID_EDGES = 2 + N_V edges, then nothing moves
-// and in power-down cds_hold = 1, lpf_bypass = 1, valid = 0, with valid dropping within 1 ns of pd.
-// Failures print a line starting with FAIL; the last line is "failures = N".
-// With +define+GATE the gate netlist build/sequencer.v stands in for the RTL (whose parameters are
-// otherwise checked against the plan's N_B and N_V).
 `timescale 1ns/1ps
 
 module sequencer_tb;
@@ -27,12 +15,12 @@ module sequencer_tb;
   localparam realtime T_RAIL_UP   = 150.0;
   localparam realtime T_RAIL_DOWN = 2000.0;
   localparam realtime T_GATE      = 0.1;
-  // pd fall to seq_clk rise, and pd fall to rst_n rise from a collapsed rail, in the model
+  // clk rise to seq_clk rise, and pd fall to rst_n rise from a collapsed rail
   localparam realtime T_SEQ_RISE  = T_H + T_GAP + 4 * T_GATE;
   localparam realtime T_RST       = T_RAIL_UP + 2 * T_GATE;
-  // an output moves this soon after the sequencer's clock edge, or it is not that edge's doing
+  // an output moves this soon after its seq_clk edge
   localparam realtime T_MOVE      = 2.0;
-  // time to watch after a release: reset delay, the whole count and ten more periods
+  // reset delay, the whole count and ten more periods
   localparam realtime T_WATCH     = T_RAIL_UP + (VALID_EDGES + 12) * T;
 
   logic pd = 1'b1;
@@ -49,13 +37,12 @@ module sequencer_tb;
     .cds_hold(cds_hold), .lpf_bypass(lpf_bypass), .valid(valid)
   );
 
-  // the block as it is built: its own parameters, checked against the plan below
+  // default parameters, as synthesised
   sequencer dut (
     .clk(seq_clk), .rst_n(seq_rst_n),
     .cds_hold(seq_cds_hold), .lpf_bypass(seq_lpf_bypass), .valid(seq_valid)
   );
 
-  // ---------------------------------------------------------------------------------------------
   // failures
 
   int failures = 0;
@@ -66,8 +53,7 @@ module sequencer_tb;
     $display("FAIL at %0.3f ns [%s] %s", $realtime, case_name, message);
   endfunction
 
-  // ---------------------------------------------------------------------------------------------
-  // checks that hold all the time
+  // checks at every moment
 
   realtime t_pd_change = 0.0;
   realtime t_seq_rise = -1.0e9;
@@ -91,7 +77,7 @@ module sequencer_tb;
                      when, cds_hold, lpf_bypass, valid));
   endfunction
 
-  // valid drops at once, and every output sits at its power-down level while pd is high
+  // power-down levels
   always @(posedge pd) begin
     #(1.0);
     if (pd === 1'b1) begin
@@ -103,7 +89,7 @@ module sequencer_tb;
   always @(posedge clk)
     if (pd === 1'b1 && $realtime - t_pd_change > 1.0) check_pd_levels("at a clk rise in power-down");
 
-  // never unknown once the model has settled
+  // no unknown level
   always @(cds_hold or lpf_bypass or valid or seq_rst_n)
     if ($realtime > 1.0 && (^{cds_hold, lpf_bypass, valid, seq_rst_n}) === 1'bx)
       fail($sformatf("unknown level: cds_hold %b, lpf_bypass %b, valid %b, rst_n %b",
@@ -111,7 +97,7 @@ module sequencer_tb;
 
   logic hold_q, bypass_q, valid_q;
 
-  // outside power-down, an output moves only just after its own edge of seq_clk, never in h
+  // moves only on seq_clk edges, never in h
   always @(cds_hold or lpf_bypass or valid) begin
     if ($realtime > 1.0 && pd_recent()) begin
       if (pd === 1'b1 && $realtime - t_pd_change > 1.0)
@@ -137,12 +123,11 @@ module sequencer_tb;
     valid_q  = valid;
   end
 
-  // the reset is let go only once the rail is up
+  // reset release on a live rail
   always @(posedge seq_rst_n)
     if (rail_up !== 1'b1) fail("rst_n released before vdd_dig is up");
 
-  // ---------------------------------------------------------------------------------------------
-  // one sequence: every event from a release of pd
+  // events of one sequence
 
   bit recording = 1'b0;
   realtime t_release, release_phase;
@@ -169,7 +154,7 @@ module sequencer_tb;
   end
   always @(negedge valid) if (recording) valid_falls.push_back($realtime);
 
-  // the recorded edges, by name (Icarus takes no queue as a function argument)
+  // edge lists by name, because Icarus takes no queue as a function argument
   typedef enum {SEQ_RISES, SEQ_FALLS, CLK_RISES} edge_list_t;
 
   function automatic realtime edge_at(edge_list_t which, int i);
@@ -188,7 +173,7 @@ module sequencer_tb;
     endcase
   endfunction
 
-  // number of edges in (from, upto]
+  // edges in (from, upto]
   function automatic int edges_in(edge_list_t which, realtime from, realtime upto);
     int n = 0;
     for (int i = 0; i < edge_total(which); i++)
@@ -196,7 +181,7 @@ module sequencer_tb;
     return n;
   endfunction
 
-  // the last edge at or before t
+  // last edge at or before t
   function automatic realtime last_before(edge_list_t which, realtime t);
     realtime last = -1.0e9;
     for (int i = 0; i < edge_total(which); i++)
@@ -204,8 +189,7 @@ module sequencer_tb;
     return last;
   endfunction
 
-  // edges of seq_clk counted from the reset release up to t; a release in the very same step as an
-  // edge may go either way, as it would in silicon
+  // a release in the same time step as an edge may resolve either way, as in silicon
   function automatic bit count_ok(realtime t_rst, int got, int expected);
     bit tied = 1'b0;
     foreach (seq_rises[i]) if (seq_rises[i] == t_rst) tied = 1'b1;
@@ -226,7 +210,7 @@ module sequencer_tb;
     #(watch);
     recording = 1'b0;
 
-    // each line moves once: rst_n and valid up, cds_hold and lpf_bypass down
+    // one move of each line
     if (rst_rises.size() != 1 || rst_falls.size() != 0)
       fail($sformatf("rst_n rose %0d and fell %0d times, against once and never",
                      rst_rises.size(), rst_falls.size()));
@@ -249,7 +233,7 @@ module sequencer_tb;
     t_bypass = bypass_falls[0];
     t_valid  = valid_rises[0];
 
-    // the counts, in edges of the sequencer's clock after the reset release
+    // counts from the reset release
     n_hold = edges_in(SEQ_RISES, t_rst, t_hold);
     if (!count_ok(t_rst, n_hold, HOLD_EDGES))
       fail($sformatf("cds_hold high for %0d rising edges after the reset release, against %0d (synchroniser)",
@@ -269,7 +253,7 @@ module sequencer_tb;
       if (n_falls != 1)
         fail($sformatf("valid rose %0d falling edges after its counted rising edge, against the first", n_falls));
     end
-    // each move on its edge
+    // moves on their edges
     if (t_hold - last_before(SEQ_RISES, t_hold) > T_MOVE)
       fail("cds_hold fell away from a rising edge of seq_clk");
     if (t_bypass - last_before(SEQ_RISES, t_bypass) > T_MOVE)
@@ -277,7 +261,7 @@ module sequencer_tb;
     if (!(t_hold < t_bypass && t_bypass < t_valid))
       fail("the order is not cds_hold, lpf_bypass, valid");
 
-    // the same counts on the clk pin, from the release of pd (the edges whose h came after it)
+    // counts on the clk pin from the pd release, for the log
     clk_hold   = edges_in(CLK_RISES, t_release, t_hold);
     clk_bypass = edges_in(CLK_RISES, t_release, t_bypass);
     $display("case %-34s release %8.3f ns after a clk rise, reset delay %7.3f ns, clk rises after pd with cds_hold high %0d, lpf_bypass high %0d, valid after %0.3f us",
@@ -285,10 +269,8 @@ module sequencer_tb;
   endtask
 
 
-  // ---------------------------------------------------------------------------------------------
   // stimulus
 
-  // pd high until the rail has collapsed, then released offset after a clk rise
   task automatic power_down_long();
     pd = 1'b1;
     #(T_RAIL_DOWN + 2 * T);
@@ -301,7 +283,6 @@ module sequencer_tb;
     release_and_check(name);
   endtask
 
-  // release, then pd again after `after`, for `width`
   task automatic interrupt(realtime after, realtime width);
     case_name = "interrupted sequence";
     pd = 1'b0;
@@ -323,14 +304,14 @@ module sequencer_tb;
     check_pd_levels("at power-on");
     #(T_RAIL_DOWN + 2 * T);
 
-    // 1. release at each phase of the clock, from a collapsed rail
+    // release at each phase of the clock
     offsets = '{0.3, 5.0, T_H - 1.0, T_H + T_GAP + 1.0, 100.0, T / 4, T / 2 - 0.3, T / 2 + 0.3,
                 T / 2 + T_FALL + 1.0, 3 * T / 4, T - T_RST - 1.0, T - T_RST + T_SEQ_RISE - 0.3,
                 T - T_RST + T_SEQ_RISE + 0.3, T - 20.0, T - 0.3};
     foreach (offsets[i])
       release_at($sformatf("release %0.1f ns after clk rise", offsets[i]), offsets[i]);
 
-    // 2. power-down again in the middle of the sequence, from a collapsed rail each time
+    // power-down in the middle of the sequence
     begin
       afters = '{T_RST + 0.5 * T, T_RST + 2.5 * T, T_RST + 4.5 * T, T_RST + 7.7 * T};
       foreach (afters[i]) begin
@@ -341,7 +322,7 @@ module sequencer_tb;
       end
     end
 
-    // 3. power-down after valid: the whole sequence again
+    // power-down after valid
     power_down_long();
     @(posedge clk);
     #(T / 3);
@@ -352,29 +333,29 @@ module sequencer_tb;
     #(T / 3);
     release_and_check("release after pd after valid");
 
-    // 4. short glitches on pd, too short for the rail to collapse: each restarts the sequence
+    // pd glitches with the rail still up
     begin
       widths = '{1.0, 20.0, 600.0};
       foreach (widths[i]) begin
-        // in the middle, between the end of cds_hold and the end of the bypass
+        // between the end of cds_hold and the end of the bypass
         power_down_long();
         @(posedge clk);
         interrupt(T_RST + 2.5 * T, widths[i]);
         release_and_check($sformatf("%0.0f ns pd glitch mid-sequence", widths[i]));
-        // after valid (the previous check ended after valid), at a clk rise, during h
+        // after valid, in h
         @(posedge clk);
         #(2.0);
         pd = 1'b1;
         #(widths[i]);
         release_and_check($sformatf("%0.0f ns pd glitch after valid, in h", widths[i]));
-        // just before a rising edge of seq_clk, after valid
+        // after valid, ending just before a seq_clk rise
         @(posedge clk);
         t_glitch = T_SEQ_RISE - 2 * T_GATE - 0.3 - widths[i];
         #(t_glitch < 0.0 ? t_glitch + T : t_glitch);
         pd = 1'b1;
         #(widths[i]);
         release_and_check($sformatf("%0.0f ns pd glitch ending before seq_clk rise", widths[i]));
-        // in the reset delay, before the rail is up
+        // in the reset delay
         power_down_long();
         @(posedge clk);
         interrupt(T_RAIL_UP / 2, widths[i]);
@@ -382,7 +363,7 @@ module sequencer_tb;
       end
     end
 
-    // 5. a glitch right at the count where valid is taken
+    // glitch at the valid edge
     power_down_long();
     @(posedge clk);
     #(T / 3);

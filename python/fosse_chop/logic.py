@@ -1,20 +1,3 @@
-"""The sequencer's own logic bench and reset test, in Icarus Verilog, printed for signoff.
-
-    PYTHONPATH=python python3 -m fosse_chop.logic [--out DIR] [--check]
-
-Runs from the project's root, after `make build` (build/sequencer.v, the gate netlist):
-
-- benches/logic/sequencer_tb.sv around the model of the analog side (benches/logic/analog_side.sv),
-  on the RTL and on the gate netlist with the kit's cell models; their failed checks add up to
-  `failures = N`;
-- benches/logic/reset_tb.sv on the RTL and on the gate netlist; `reset_failures = N`.
-
-Each simulation must compile, end by itself and print its count exactly once, as the last line of
-its figure, and the count must agree with its FAIL lines; anything else ends the run with an error
-(exit 2) and prints no figure, so that a missing count never reads as zero. With --check the exit
-is 1 when either count is not zero (for make); signoff judges the counts itself.
-"""
-
 import argparse
 import os
 import re
@@ -28,11 +11,11 @@ BENCH = ["benches/logic/sequencer_tb.sv", "benches/logic/analog_side.sv"]
 RESET = ["benches/logic/reset_tb.sv"]
 KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 TIMEOUT_S = 300
-ECHOED = 5  # FAIL lines echoed for each simulation; the rest stay in its log
+ECHOED = 5
 
 
 class LogicError(Exception):
-    """A simulation that gives no count: failed to compile or run, or printed no clean figure."""
+    pass
 
 
 def kit_models():
@@ -48,7 +31,6 @@ def kit_models():
 
 
 def simulations():
-    """(name, top, figure, sources, defines) of each run; the gate runs need build/sequencer.v."""
     if not Path(NETLIST).is_file():
         raise LogicError(f"missing {NETLIST}: run make build first")
     gate = [NETLIST] + kit_models()
@@ -61,8 +43,7 @@ def simulations():
 
 
 def parse_count(output, figure):
-    """The count printed as `figure = N`: exactly one such line, a whole number, and as many
-    FAIL lines as it says. Anything else is an error, never zero."""
+    # exactly one whole count, agreeing with the FAIL lines; a missing or garbled one is an error
     pattern = re.compile(rf"^\s*{re.escape(figure)}\s*=\s*(.*?)\s*$")
     values = [match.group(1) for match in map(pattern.match, output.splitlines()) if match]
     if not values:
@@ -109,7 +90,7 @@ def run_one(name, top, figure, sources, defines, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="logic bench and reset test of the sequencer")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/logic",
                         help="folder for the compiled images and logs (default $SIGNOFF_DIR)")
     parser.add_argument("--check", action="store_true", help="exit 1 unless both counts are zero")
