@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
 CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
 
-.PHONY: build layout sim-typ wake leakage crossings flow datasheet test pytest signoff clean
+.PHONY: build layout sim-typ wake leakage crossings flow logic logic-bench datasheet test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -47,6 +47,12 @@ RECORDS ?= build/signoff/fosse_chop/spec
 datasheet: layout
 	$(PYTHON) scripts/datasheet_plots.py $(RECORDS) doc
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
+
+# the sequencer's logic bench and reset test, then its flow
+logic: logic-bench flow
+
+logic-bench: build
+	PYTHONPATH=python $(PYTHON) -m fosse_chop.logic --out build/logic --check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
