@@ -4,8 +4,11 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 CROSSINGS := typ,ss_cold,ff_hot_low,ff_cold,ss_fast_rc,ff_slow_rc
 CROSSING_BENCHES := block_chopper block_bias block_cds block_clockgen cmfb_loop dc_loop channel
+MODEL_CORNERS := typ slow_cold slow_hot fast_hot
+empty :=
+comma := ,
 
-.PHONY: build layout sim-typ wake leakage crossings test pytest signoff clean
+.PHONY: build layout sim-typ wake leakage crossings model test pytest signoff clean
 
 build: build/sequencer.spice
 
@@ -37,6 +40,12 @@ leakage: benches/cell_leakage.sp
 crossings: build layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	cat build/signoff/crossings/spec/table.md
+
+# the model bench at each corner, then the model's records from its fits, outside CI; each bench
+# runs its decks one after another
+model: build layout
+	signoff sim signoff/fosse_chop.toml model --corner $(subst $(empty) $(empty),$(comma),$(MODEL_CORNERS)) -j 1 --out build/signoff/model
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m fosse_chop.model_records build/signoff/model/spec/model $(MODEL_CORNERS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

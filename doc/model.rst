@@ -1,0 +1,96 @@
+Channel model
+=============
+
+The model (``python/fosse_chop/model.py``) is a linear, periodic description of the channel in
+numpy. Its parameters are fitted at each corner from short block runs on the same netlist that
+signoff simulates, and the model bench compares its gain with the settled gain of the whole
+channel's transient.
+
+Gain
+----
+
+The chopped input reaches the pair as a square wave whose levels change when each chopper phase
+closes, because the gates hold the old level through the non-overlap gap. The pair's current is the
+input through the C_s high-pass, with its corner at G_m / 2 C_s, and it is integrated on the output
+capacitance C_o, less the output conductance G_o, behind the output's parasitic pole. The CDS
+sample is the change of aop - aon from R opening to the next H opening. It is computed as the sum
+over the harmonics of f_ch of the core's transfer times the input's Fourier coefficients, so the
+DC term cancels exactly, as it does in the CDS. X divides the step by C_cds / (C_cds + C_X). In
+steady state the held output leaves no error at H, so the hold factor does not enter the gain.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Model
+   * - Offset
+     - Differential charge steps of R on X and of H on the held outputs, the R line's coupling onto
+       the held outputs while R is closed, and the chopper's differential disturbance at each
+       transition taken through the same path as the signal. A constant at the output cancels in
+       1 - z^-1, and a drift leaves its slope times the window.
+   * - Tone at f_ch
+     - Fundamental of the R line's coupling step over the part of the period that R is closed.
+   * - Noise at 1 kHz
+     - The .noise spectrum of aop - aon in the window, folded by ``noise.folded_density`` through the
+       window and the sampling, divided onto X, plus the kT/C of the reset sample (C_cds in series
+       with C_o) and of the hold sample.
+   * - Wake-up
+     - Two synchroniser clocks, N_B bypass clocks and the first full window, then one period for each
+       H pulse until the error is within 1%, with the hold factor a = C_ht / (C_cds C_o / (C_cds +
+       C_o) + C_ht) left after each pulse.
+
+The model leaves out the servo's re-centring after its bypass, the amplifier's slewing and output
+swing, the mismatch of the core, and clock coupling other than that of the R line onto the held
+outputs.
+
+Fit
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - ``benches/model/core.sp``
+     - bias and core, driven through 500 ohm, CDS parked in its window
+     - G_m / C_o and the three poles from the transfer (100 kHz to 20 MHz), C_o from the output
+       impedance (1 to 3 MHz)
+   * - ``benches/model/clock.sp``
+     - clockgen with its next stages, the sequencer's outputs from kit buffers
+     - edge times of H, phi1, phi2 and R in one period
+   * - ``benches/model/cds.sp``
+     - CDS on a stand-in amplifier output through rhigh, R and H from kit drivers
+     - C_cds, C_X and C_ht from three AC states at 10 kHz, charge steps of R and H, R line coupling
+   * - ``benches/model/chopper.sp``
+     - chopper on the shunt inputs into bias and core
+     - area of each input's disturbance after one transition
+   * - ``benches/model/noise.sp``
+     - static copy of the channel in the window, as the noise bench
+     - output noise spectrum of aop - aon, 10 Hz to 100 MHz
+
+The transfer s / H is a cubic in s with real coefficients, so it is fitted by weighted linear
+least squares. The lowest root is the output conductance and the middle one the C_s corner.
+
+Model bench
+-----------
+
+``PYTHONPATH=python python3 -m fosse_chop.model_bench`` is the ``model`` bench of
+``signoff/fosse_chop.toml``. It runs the five block decks and then ``benches/model/gain.sp``, which
+is the gain bench's stimulus (0 V from power-up, +1 mV from a second release, 58 us) with the
+channel fixture. The transistor gain is read with the settled-record extraction of the gain bench.
+The bench prints ``gain_error_db`` only when that record is settled. When the record is refused it
+prints the reason, the model's figures and, under names that no row reads, the gain from the same
+averaged periods without the settling check and the largest movement. A failed simulation or an
+unreadable output ends the bench with exit status 1.
+
+``make model`` runs the bench at the four corners and then prints, from the fits that it left, the
+model's figures by corner, the held output over -5 to +5 mV in 0.5 mV steps, the offset and tone
+over 1,000 draws (seed 1) of the switch charges, and the wake-up and the error at valid against N_B
+and N_V. Each charge step is drawn per side with a relative sigma of the kit's V_T sigma of its
+NMOS (3.9 mV um over the square root of W L) over a 0.25 V overdrive.
