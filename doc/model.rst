@@ -77,6 +77,54 @@ Fit
 The transfer s / H is a cubic in s with real coefficients, so it is fitted by weighted linear
 least squares. The lowest root is the output conductance and the middle one the C_s corner.
 
+Results
+-------
+
+Each column is one run of the model bench (``signoff sim signoff/fosse_chop.toml model``) on the
+extracted core, with the other blocks as schematics. The transistor records were refused, so the
+transistor column holds the gain from the averaged periods without the settling check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - typ
+     - fast_hot
+   * - model gain
+     - 35.66 dB
+     - 35.11 dB
+   * - transistor gain, unsettled
+     - 35.37 dB
+     - 34.74 dB
+   * - largest movement of the transistor record
+     - 0.24 mV
+     - 0.34 mV
+   * - model offset, nominal devices
+     - -4.45 uV
+     - -5.17 uV
+   * - model tone at f_ch
+     - 4.09 uV
+     - 4.74 uV
+   * - model noise at 1 kHz
+     - 23.1 nV/rtHz
+     - 28.9 nV/rtHz
+   * - model wake-up
+     - 15.98 us
+     - 15.98 us
+   * - G_m, C_o, fitted C_s
+     - 295 uS, 3.10 pF, 60.2 pF
+     - 249 uS, 2.82 pF, 56.1 pF
+   * - C_cds, C_X, C_ht, hold factor
+     - 4.50 pF, 80 fF, 0.68 pF, 0.269
+     - 4.05 pF, 76 fF, 0.62 pF, 0.272
+   * - ngspice CPU of the bench
+     - 325 s
+     - 328 s
+
+The gain bench's stimulus run to 100 us at typ (0 V from power-up and +1 mV from a second release
+at 51 us, outside CI, 497 s of CPU) gives a settled gain of 35.35 dB, 0.31 dB below the model.
+
 Model bench
 -----------
 

@@ -26,13 +26,11 @@ GAIN_LEVELS = (0.0, 1e-3)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)")
 
-# fit band of the core transfer: the harmonics that carry the window integral, below the
-# output's parasitic pole
+# fit band of the core transfer, over the harmonics that carry the window integral
 FIT_BAND = (100e3, 20e6)
 CAPACITIVE_BAND = (1e6, 3e6)
 # the fit's error is reported up to the 20th harmonic of f_ch
 ERROR_BAND = (100e3, 10e6)
-RESET_FREQUENCY = 10e3
 
 
 class SimulationError(Exception):

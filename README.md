@@ -50,13 +50,17 @@ recorded attempts), so every bench that reads a held level refuses its record an
 | held output error when valid rises (project rows, channel and 30 samples) | <= 1% | no figure | | | channel, offset |
 | offset and tone over 10 samples at fast_hot and slow_cold (project rows) | <= 100 uV, <= 10 uV | no figure | | | offset |
 | wake-up and settled gain over the 30 samples at typ (project rows) | <= 20 us, >= 30 dB | no figure | | | offset |
+| model gain against the transistors | <= 0.5 dB | no figure | | 0 V level moves 0.127 mV (typ) | model |
 
 The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers
 74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS, its planted layout fault caught by
 LVS. The channel bench also prints the phase gaps, the common mode of aop and aon, its error
 against vcm and the lowest level of aop or aon. The records behind the missing figures are
-described in `doc/design_notes.rst`. The model, the sequencer's own bench and its flow are not
-built yet, and their rows, with every row above that has no figure, stand in `signoff/pending`.
+described in `doc/design_notes.rst`. The model bench (`doc/model.rst`) fits the channel model from
+block runs and reads the gain bench's stimulus on the same netlist, whose record is refused in the
+same way. At typ the model gives 35.66 dB, and the same stimulus run to 100 us outside CI settles
+at 35.35 dB. The sequencer's own bench and its flow are not built yet, and their rows, with every
+row above that has no figure, stand in `signoff/pending`.
 Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
 cores), over the aim of about 150.
 
@@ -73,7 +77,8 @@ Two commands set up a fresh machine and run the work:
 runs the wake-up bench at typical, `make leakage` prints the leakage of each kit cell
 in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
 channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
-`doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages in a
+`doc/crossings.rst`), and `make model` runs the model bench at the four corners and prints the
+model's linearity, its offset and tone over mismatch draws and its wake-up against N_B and N_V. CI runs `.ci/run`, which installs the Python packages in a
 virtual environment under `build/`, calls `make test` and prints `signoff/pending`.
 
 ## Tools
@@ -107,8 +112,8 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 | `rtl/sequencer.sv` | the wake-up sequencer |
 | `layout/` | the klayout.db script that draws the core, and the one that draws its picture |
 | `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
-| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), and the crossing corners |
-| `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
+| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), the crossing corners, and the model's block decks (`model/`) |
+| `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold, and the channel model with its bench |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the crossings and the core layout |
+| `doc/` | the design review table, the design notes, the crossings, the core layout and the channel model |
