@@ -124,6 +124,8 @@ def test_offset_sign_follows_the_crossed_outputs():
     assert model.offset(core, phases, plain_hold(r_coupling=-1e-3)) == pytest.approx(0.25e-3 / gain)
     stepped = model.Hold(cds=4.5e-12, x_parasitic=0.0, hold=0.6e-12, reset_step=2e-6, hold_step=-5e-6)
     assert model.offset(core, phases, stepped) == pytest.approx(3e-6 / gain)
+    # a drift of +100 V/s over the 1.31 us window adds 131 uV to X, read as a negative input
+    assert model.offset(core, phases, plain_hold(), drift=100.0) == pytest.approx(-131e-6 / gain)
 
 
 def test_chopper_disturbance_through_one_pole_highpass():

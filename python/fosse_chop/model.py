@@ -151,14 +151,16 @@ def r_line(phases, hold):
     return [(0.0, 0.0), (phases.r_close, hold.r_coupling), (phases.r_open, 0.0)]
 
 
-def offset(core, phases, hold):
+def offset(core, phases, hold, drift=0.0):
     """Input-referred residual offset (V), signed as the channel's output.
 
-    The R and H steps are held on X and the outputs; the R line adds its
-    step for the part of the period that R is closed. The cds cell's
-    outputs are crossed at the top level, hence the sign.
+    The R and H steps are held on X and the outputs, the R line adds its
+    step for the part of the period that R is closed, and a drift of
+    aop - aon leaves its 1 - z^-1 residue. The cds cell's outputs are
+    crossed at the top level, hence the sign.
     """
-    held = hold.reset_step + hold.hold_step + hold.r_coupling * phases.r_duty
+    held = (hold.reset_step + hold.hold_step + hold.r_coupling * phases.r_duty
+            + hold.x_division * residue(drift, phases))
     return -held / gain(core, phases, hold)
 
 
