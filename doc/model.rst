@@ -13,10 +13,21 @@ The chopped input reaches the pair as a square wave whose levels change when eac
 closes, because the gates hold the old level through the non-overlap gap. The pair's current is the
 input through the C_s high-pass, with its corner at G_m / 2 C_s, and it is integrated on the output
 capacitance C_o, less the output conductance G_o, behind the output's parasitic pole. The CDS
-sample is the change of aop - aon from R opening to the next H opening. It is computed as the sum
-over the harmonics of f_ch of the core's transfer times the input's Fourier coefficients, so the
-DC term cancels exactly, as it does in the CDS. X divides the step by C_cds / (C_cds + C_X). In
-steady state the held output leaves no error at H, so the hold factor does not enter the gain.
+sample is the change of aop - aon from R opening to the next H opening, divided onto X by
+C_cds / (C_cds + C_X). In steady state the held output leaves no error at H, so the hold factor
+does not enter the gain.
+
+R loads the output with C_cds while it is closed, and when it closes it returns X to vcm and pulls
+the output by C_cds X over the closed load. The charge is conserved, but the output's level in the
+window moves, and G_o (mostly the servo's lead path, which passes R2 / (R1 + R2) of aop at f_ch)
+turns that into about 0.2 dB less gain. The model therefore takes the periodic steady state of the
+piecewise-linear system over one period, with matrix exponentials for each stretch between edges,
+and reads X when H opens. With R parked open the same model reduces to the sum over the harmonics
+of f_ch of the core's transfer times the input's Fourier coefficients, which the bench prints as
+``model_unswitched_gain_db``. A transient of the core and CDS with the chopped drive at typ, eight
+periods long and run once outside the bench, gave 35.59 dB with R parked open and 35.35 dB with R
+switching, against 35.66 and 35.48 dB from the model. Its windows still moved by about 0.01 dB a
+period at the end.
 
 Other figures
 -------------

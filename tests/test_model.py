@@ -50,13 +50,47 @@ def test_steps_outside_one_period_fail():
         model.harmonics([(1e-6, 1.0), (0.5e-6, -1.0)], PERIOD, [1])
 
 
+def channel_phases():
+    return model.Phases(h_close=0.0, h_open=15e-9, phi1_close=20e-9, r_close=21e-9, r_open=1.0e-6,
+                        phi2_close=1.004e-6)
+
+
 def test_gain_is_positive_through_the_crossed_outputs():
     core = model.Core(transconductance=300e-6, output_capacitance=3e-12, coupling_capacitance=60e-12)
     hold = model.Hold(cds=4.5e-12, x_parasitic=0.5e-12, hold=0.6e-12)
-    expected = -0.9 * model.window_gain(core, square_phases())
+    expected = -0.9 * model.window_gain(core, channel_phases())
     assert hold.x_division == pytest.approx(0.9)
-    assert model.gain(core, square_phases(), hold) == pytest.approx(expected)
+    assert model.unswitched_gain(core, channel_phases(), hold) == pytest.approx(expected)
     assert expected > 0
+
+
+def test_r_switching_leaves_a_current_source_output_alone():
+    # with no output conductance the window step depends only on the current in the window
+    core = model.Core(transconductance=300e-6, output_capacitance=3e-12, coupling_capacitance=60e-12,
+                      output_pole=2 * np.pi * 24e6)
+    hold = model.Hold(cds=4.5e-12, x_parasitic=80e-15, hold=0.6e-12)
+    switched = model.gain(core, channel_phases(), hold)
+    assert switched == pytest.approx(model.unswitched_gain(core, channel_phases(), hold), rel=1e-3)
+
+
+def test_r_switching_with_output_conductance_lowers_the_gain():
+    core = model.Core(transconductance=300e-6, output_capacitance=3e-12, coupling_capacitance=60e-12,
+                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
+    hold = model.Hold(cds=4.5e-12, x_parasitic=80e-15, hold=0.6e-12)
+    switched = model.gain(core, channel_phases(), hold)
+    unswitched = model.unswitched_gain(core, channel_phases(), hold)
+    assert 0.9 * unswitched < switched < 0.99 * unswitched
+    # a vanishing C_cds cannot switch anything
+    tiny = model.Hold(cds=1e-18, x_parasitic=0.0, hold=0.6e-12)
+    assert model.gain(core, channel_phases(), tiny) == pytest.approx(
+        model.unswitched_gain(core, channel_phases(), tiny), rel=1e-6)
+
+
+def test_exponential_of_a_shear():
+    matrix = np.array([[-2.0, 3.0], [0.0, -2.0]])
+    expected = np.exp(-2.0 * 0.7) * np.array([[1.0, 3.0 * 0.7], [0.0, 1.0]])
+    assert model.exponential(matrix, 0.7) == pytest.approx(expected, rel=1e-12)
+    assert model.exponential(matrix * 1e6, 0.7e-6) == pytest.approx(expected, rel=1e-10)
 
 
 # 1 - z^-1

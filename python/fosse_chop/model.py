@@ -132,12 +132,89 @@ def window_gain(core, phases):
                          phases.r_open, phases.h_open + phases.period)
 
 
+def exponential(matrix, time):
+    """Matrix exponential of matrix * time, by scaling and squaring a Taylor series."""
+    scaled = np.asarray(matrix, dtype=float) * time
+    squarings = max(0, int(np.ceil(np.log2(max(np.abs(scaled).sum(axis=1).max(), 1e-300)))) + 1)
+    scaled = scaled / 2 ** squarings
+    result = term = np.eye(len(scaled))
+    for power in range(1, 20):
+        term = term @ scaled / power
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def switched_sample(core, phases, hold, steps):
+    """Held step on X for a periodic piecewise-constant input, with R switching the load.
+
+    The state is the high-pass memory, the current behind the output pole,
+    aop - aon and X, with a constant 1 for the input. While R is open X
+    follows the output divided by C_cds / (C_cds + C_X), and the output sees
+    C_o. While R is closed X sits at vcm and the output sees C_o plus
+    C_cds times that division. When R closes, X returns to vcm and pulls the
+    output by C_cds X over the closed load. The period's map gives the
+    periodic steady state, and the sample is X when H opens.
+    """
+    division = hold.x_division
+    open_load = core.output_capacitance
+    closed_load = open_load + hold.cds * division
+    events = sorted([(time, "input", level) for time, level in steps]
+                    + [(phases.r_close, "close", None), (phases.r_open, "open", None)])
+    if events[0][0] < 0 or events[-1][0] >= phases.period or phases.h_open > events[0][0]:
+        raise MeasurementError("events must lie within one period, after H opens")
+
+    def generator(level, closed):
+        load = closed_load if closed else open_load
+        matrix = np.zeros((5, 5))
+        matrix[0, 0], matrix[0, 4] = -core.corner, core.corner * level
+        pole = core.output_pole
+        matrix[1, 0], matrix[1, 1], matrix[1, 4] = -pole * core.transconductance, -pole, pole * core.transconductance * level
+        matrix[2, 1], matrix[2, 2] = 1 / load, -core.output_conductance / load
+        if not closed:
+            matrix[3] = division * matrix[2]
+        return matrix
+
+    # an infinite pole is taken as one far above the harmonics that matter
+    if not np.isfinite(core.output_pole):
+        core = Core(core.transconductance, core.output_capacitance, core.coupling_capacitance,
+                    core.output_conductance, 1e4 / phases.period)
+
+    level, closed, time = steps[-1][1], False, 0.0
+    to_hold = None
+    period_map = np.eye(5)
+    for when, kind, value in events + [(phases.period, "end", None)]:
+        period_map = exponential(generator(level, closed), when - time) @ period_map
+        if to_hold is None:
+            to_hold = exponential(generator(level, closed), phases.h_open)
+        time = when
+        if kind == "input":
+            level = value
+        elif kind == "close":
+            kick = np.eye(5)
+            kick[2, 3], kick[3, 3] = -hold.cds / closed_load, 0.0
+            period_map = kick @ period_map
+            closed = True
+        elif kind == "open":
+            closed = False
+
+    # with no output conductance the output's DC level is free, and any periodic state gives the same X
+    steady = np.linalg.lstsq(np.eye(4) - period_map[:4, :4], period_map[:4, 4], rcond=1e-12)[0]
+    return float((to_hold @ np.append(steady, 1.0))[3])
+
+
 def gain(core, phases, hold):
     """Settled gain to the held output, outp - outn = +G (inp - inn).
 
     Steady state leaves no error at H, so the held output is the full step
     on X, and the top level crosses the outputs to give a positive gain.
     """
+    return -switched_sample(core, phases, hold, chopped_input(phases))
+
+
+def unswitched_gain(core, phases, hold):
+    """Gain with R parked open, the load that the core's AC fit sees."""
     return -hold.x_division * window_gain(core, phases)
 
 

@@ -175,6 +175,7 @@ def figures(parameters, temperature):
     chopper_offset = model.chopper_offset(core, phases, hold, parameters["chopper"]["spike_diff"])
     return {
         "model_gain_db": extract.gain_db(gain),
+        "model_unswitched_gain_db": extract.gain_db(model.unswitched_gain(core, phases, hold)),
         "model_offset_uv": (model.offset(core, phases, hold) + chopper_offset) * 1e6,
         "model_chopper_offset_uv": chopper_offset * 1e6,
         "model_tone_uv": model.tone(core, phases, hold) * 1e6,
