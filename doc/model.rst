@@ -92,49 +92,85 @@ Results
 -------
 
 Each column is one run of the model bench (``signoff sim signoff/fosse_chop.toml model``) on the
-extracted core, with the other blocks as schematics. The transistor records were refused, so the
-transistor column holds the gain from the averaged periods without the settling check.
+extracted core, with the other blocks as schematics. Every transistor record was refused, so the
+transistor row holds the gain from the averaged periods without the settling check, which no row
+reads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure
      - typ
+     - slow_cold
+     - slow_hot
      - fast_hot
    * - model gain
+     - 35.48 dB
      - 35.66 dB
+     - 33.86 dB
+     - 34.81 dB
+   * - model gain with R parked open
+     - 35.66 dB
+     - 35.77 dB
+     - 34.04 dB
      - 35.11 dB
    * - transistor gain, unsettled
      - 35.37 dB
+     - 35.46 dB
+     - 33.64 dB
      - 34.74 dB
    * - largest movement of the transistor record
      - 0.24 mV
+     - 0.18 mV
+     - 0.21 mV
      - 0.34 mV
    * - model offset, nominal devices
-     - -4.45 uV
-     - -5.17 uV
+     - -4.55 uV
+     - -4.04 uV
+     - -4.94 uV
+     - -5.35 uV
    * - model tone at f_ch
-     - 4.09 uV
-     - 4.74 uV
+     - 4.17 uV
+     - 3.73 uV
+     - 4.57 uV
+     - 4.91 uV
    * - model noise at 1 kHz
-     - 23.1 nV/rtHz
-     - 28.9 nV/rtHz
+     - 23.6 nV/rtHz
+     - 20.4 nV/rtHz
+     - 26.5 nV/rtHz
+     - 29.9 nV/rtHz
    * - model wake-up
      - 15.98 us
      - 15.98 us
-   * - G_m, C_o, fitted C_s
-     - 295 uS, 3.10 pF, 60.2 pF
-     - 249 uS, 2.82 pF, 56.1 pF
+     - 15.98 us
+     - 15.98 us
+   * - G_m, C_o
+     - 295 uS, 3.10 pF
+     - 321 uS, 3.37 pF
+     - 222 uS, 3.38 pF
+     - 249 uS, 2.82 pF
+   * - C_s corner, G_o
+     - 389 kHz, 0.79 uS
+     - 399 kHz, 0.49 uS
+     - 273 kHz, 0.71 uS
+     - 354 kHz, 1.29 uS
    * - C_cds, C_X, C_ht, hold factor
      - 4.50 pF, 80 fF, 0.68 pF, 0.269
+     - 4.94 pF, 82 fF, 0.73 pF, 0.266
+     - 4.95 pF, 83 fF, 0.73 pF, 0.266
      - 4.05 pF, 76 fF, 0.62 pF, 0.272
    * - ngspice CPU of the bench
-     - 325 s
-     - 328 s
+     - 386 s
+     - 330 s
+     - 330 s
+     - 379 s
+
+The CPU times were taken with two benches and other work on the machine. An earlier run at typ
+took 325 s, of which the channel transient took about 300 s.
 
 The gain bench's stimulus run to 100 us at typ (0 V from power-up and +1 mV from a second release
-at 51 us, outside CI, 497 s of CPU) gives a settled gain of 35.35 dB, 0.31 dB below the model.
+at 51 us, outside CI, 497 s of CPU) gives a settled gain of 35.35 dB, 0.13 dB below the model.
 
 Model bench
 -----------

@@ -50,7 +50,7 @@ recorded attempts), so every bench that reads a held level refuses its record an
 | held output error when valid rises (project rows, channel and 30 samples) | <= 1% | no figure | | | channel, offset |
 | offset and tone over 10 samples at fast_hot and slow_cold (project rows) | <= 100 uV, <= 10 uV | no figure | | | offset |
 | wake-up and settled gain over the 30 samples at typ (project rows) | <= 20 us, >= 30 dB | no figure | | | offset |
-| model gain against the transistors | <= 0.5 dB | no figure | | 0 V level moves 0.127 mV (typ) | model |
+| model gain against the transistors | <= 0.5 dB | no figure | | 0 V level moves 0.127 mV (typ), 0.18 to 0.34 mV of movement at the four corners | model |
 
 The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers
 74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS, its planted layout fault caught by
@@ -58,7 +58,7 @@ LVS. The channel bench also prints the phase gaps, the common mode of aop and ao
 against vcm and the lowest level of aop or aon. The records behind the missing figures are
 described in `doc/design_notes.rst`. The model bench (`doc/model.rst`) fits the channel model from
 block runs and reads the gain bench's stimulus on the same netlist, whose record is refused in the
-same way. At typ the model gives 35.66 dB, and the same stimulus run to 100 us outside CI settles
+same way. At typ the model gives 35.48 dB, and the same stimulus run to 100 us outside CI settles
 at 35.35 dB. The sequencer's own bench and its flow are not built yet, and their rows, with every
 row above that has no figure, stand in `signoff/pending`.
 Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
@@ -78,8 +78,9 @@ runs the wake-up bench at typical, `make leakage` prints the leakage of each kit
 in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
 channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
 `doc/crossings.rst`), and `make model` runs the model bench at the four corners and prints the
-model's linearity, its offset and tone over mismatch draws and its wake-up against N_B and N_V. CI runs `.ci/run`, which installs the Python packages in a
-virtual environment under `build/`, calls `make test` and prints `signoff/pending`.
+model's linearity, its offset and tone over mismatch draws and its wake-up against N_B and N_V.
+CI runs `.ci/run`, which installs the Python packages in a virtual environment under `build/`,
+calls `make test` and prints `signoff/pending`.
 
 ## Tools
 
