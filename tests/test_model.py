@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fosse_chop import model, model_bench
+from fosse_chop import model, model_bench, model_records
 from fosse_chop.waveform import MeasurementError
 from synthetic import VDD, channel_record, write_wrdata
 
@@ -262,3 +262,41 @@ def test_moving_channel_is_refused(tmp_path):
 def test_missing_channel_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model_bench.transistor_gain(tmp_path, VDD)
+
+
+# records of make model
+
+def write_fit(folder):
+    core = model.Core(transconductance=295e-6, output_capacitance=3.1e-12, coupling_capacitance=60e-12,
+                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
+    phases = model.Phases(h_close=0.45e-9, h_open=14.9e-9, phi1_close=19.8e-9, r_close=20.2e-9,
+                          r_open=1000.7e-9, phi2_close=1003.8e-9)
+    hold = model.Hold(cds=4.5e-12, x_parasitic=80e-15, hold=0.68e-12, r_coupling=0.55e-3)
+    frequency = np.logspace(1, 8, 141)
+    parameters = {"core": core, "phases": phases, "hold": hold,
+                  "chopper": {"spike_p": -3.5e-12, "spike_n": -3.6e-12, "spike_diff": 0.0},
+                  "cds_steps": {"side_hold_step": 67e-6, "side_reset_step": 16e-6}, "fit_error": 0.03,
+                  "noise_frequency": frequency, "noise_density": 1e-14 * np.ones_like(frequency)}
+    (folder / "typ").mkdir()
+    model_bench.save(folder / "typ" / "model_fit.json", parameters, model_bench.figures(parameters, 300.15))
+    return core, phases, hold
+
+
+def test_records_print_the_model_of_each_corner(tmp_path, capsys):
+    core, phases, hold = write_fit(tmp_path)
+    assert model_records.main([str(tmp_path), "typ"]) == 0
+    output = capsys.readouterr().out
+    gain = model.gain(core, phases, hold)
+    assert f"gain {20 * np.log10(gain):.3f} dB" in output
+    assert f"{5.0:10.1f} {gain * 5e-3 * 1e3:10.3f}" in output
+    assert "1000 draws, seed 1" in output
+
+
+def test_records_of_a_corner_with_no_fit_fail(tmp_path, capsys):
+    write_fit(tmp_path)
+    assert model_records.main([str(tmp_path), "typ", "slow_hot"]) == 1
+
+
+def test_switch_charge_sigma_from_the_kit():
+    assert model_records.relative_sigma("reset") == pytest.approx(3.9e-3 / 1.0 / 0.25)
+    assert model_records.relative_sigma("chopper") == pytest.approx(3.9e-3 / np.sqrt(7.5) / 0.25)
