@@ -50,17 +50,13 @@ recorded attempts), so every bench that reads a held level refuses its record an
 | held output error when valid rises (project rows, channel and 30 samples) | <= 1% | no figure | | | channel, offset |
 | offset and tone over 10 samples at fast_hot and slow_cold (project rows) | <= 100 uV, <= 10 uV | no figure | | | offset |
 | wake-up and settled gain over the 30 samples at typ (project rows) | <= 20 us, >= 30 dB | no figure | | | offset |
+| model gain against the transistors | <= 0.5 dB | no figure | | 0 V level moves 0.127 mV (typ), 0.18 to 0.34 mV of movement at the four corners | model |
 
 The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers
 74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS, its planted layout fault caught by
 LVS. The channel bench also prints the phase gaps, the common mode of aop and aon, its error
 against vcm and the lowest level of aop or aon. The records behind the missing figures are
-described in `doc/design_notes.rst`. The sequencer's own logic bench (`benches/logic/`, the
-`logic` bench of `signoff/fosse_chop.toml`, rows logic_bench and logic_reset) gave 0 failed checks
-and 0 reset failures on the RTL and on the gate netlist in `signoff sim` at typ, before any CI run
-of it, and its planted fault (the bypass decoded with `<=`) fails it with 68. The model and the
-sequencer's flow are not built yet, and their rows, with every row above that has no figure, stand
-in `signoff/pending`.
+described in `doc/design_notes.rst`.
 Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
 cores), over the aim of about 150.
 
@@ -78,8 +74,10 @@ the gate netlist, `python/fosse_chop/logic.py`), `make layout` draws the amplifi
 runs the wake-up bench at typical, `make leakage` prints the leakage of each kit cell
 in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
 channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
-`doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages in a
-virtual environment under `build/`, calls `make test` and prints `signoff/pending`.
+`doc/crossings.rst`), and `make model` runs the model bench at the four corners and prints the
+model's linearity, its offset and tone over mismatch draws and its wake-up against N_B and N_V.
+CI runs `.ci/run`, which installs the Python packages in a virtual environment under `build/`,
+calls `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -113,8 +111,8 @@ virtual environment under `build/`, calls `make test` and prints `signoff/pendin
 | `rtl/sequencer.sv` | the wake-up sequencer |
 | `layout/` | the klayout.db script that draws the core, and the one that draws its picture |
 | `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
-| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), and the crossing corners; `benches/logic/` the sequencer's SystemVerilog bench around a model of the analog side, and its reset test |
-| `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold |
+| `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), the crossing corners and the model's block decks (`model/`); `benches/logic/` holds the sequencer's SystemVerilog bench around a model of the analog side, and its reset test |
+| `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold, the channel model with its bench, and the readers of the logic bench and the flow |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the crossings and the core layout |
+| `doc/` | the design review table, the design notes, the crossings, the core layout and the channel model |
