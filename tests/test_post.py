@@ -78,6 +78,42 @@ def test_truncated_record_fails(run_folder, capsys):
     assert capsys.readouterr().out == ""
 
 
+GAIN_COLUMNS = ("clk", "pd", "vin", "out")
+
+
+def gain_bench_record(gain, offset, settle=0.25):
+    # 0 V from release, then +1 mV from a second release, as the gain bench drives it
+    return channel_record([(50e-6, 0.0), (50e-6, 1e-3)], gain, offset=offset, settle=settle,
+                          release=3.02e-6, sleep=50.02e-6, wake=51.02e-6)
+
+
+def test_gain_bench_prints_the_gain_and_both_levels(run_folder, capsys):
+    write_wrdata(run_folder / "wave.txt", gain_bench_record(GAIN, 30e-6), GAIN_COLUMNS)
+    assert post.main(["gain"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
+    assert values["zero_level_mv"] == pytest.approx(GAIN * 30e-3, rel=0.01)
+    assert values["step_level_mv"] == pytest.approx(GAIN * 1030e-3, rel=0.01)
+
+
+def test_gain_bench_refuses_a_level_still_settling(run_folder, capsys):
+    # each hold pulse leaves 95% of the error, so the +1 mV level still moves when it is read
+    write_wrdata(run_folder / "wave.txt", gain_bench_record(GAIN, 0.0, settle=0.95), GAIN_COLUMNS)
+    assert post.main(["gain"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_inverted_channel_fails_gain_bench(run_folder, capsys):
+    write_wrdata(run_folder / "wave.txt", gain_bench_record(-GAIN, 0.0), GAIN_COLUMNS)
+    assert post.main(["gain"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_gain_bench_fails_without_its_record(run_folder, capsys):
+    assert post.main(["gain"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_wakeup_bench_prints_the_wake_after_a_read(run_folder, capsys):
     # -5 mV from release, power-down from 26.02 to 27.02 us, +1 mV from the second release
     record = channel_record([(26e-6, -5e-3), (34e-6, 1e-3)], GAIN, settle=0.25,

@@ -66,6 +66,14 @@ def offset(folder, vdd, arguments):
             "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6}
 
 
+def gain(folder, vdd, arguments):
+    record = read_wrdata(folder / "wave.txt", TRANSIENT)
+    windows, _ = extract.settled_levels(record, (0.0, arguments.step), vdd)
+    (low, _, _, level_low), (high, _, _, level_high) = windows
+    return {"gain_db": extract.gain_db((high - low) / (level_high - level_low)),
+            "zero_level_mv": low * 1e3, "step_level_mv": high * 1e3}
+
+
 def wakeup(folder, vdd, arguments):
     record = read_wrdata(folder / "wave.txt", TRANSIENT)
     wake, final = extract.wake_time(record, vdd, arguments.step)
@@ -139,7 +147,7 @@ def window(folder, vdd, arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fosse_chop.post")
     commands = parser.add_subparsers(dest="bench", required=True)
-    for name, step in (("channel", 5e-3), ("offset", 1e-3), ("wakeup", 1e-3), ("noise", 1e-3)):
+    for name, step in (("channel", 5e-3), ("offset", 1e-3), ("gain", 1e-3), ("wakeup", 1e-3), ("noise", 1e-3)):
         command = commands.add_parser(name)
         command.add_argument("--step", type=float, default=step)
     for name, unit, periods in (("powerdown", "na", 4), ("supply", "ua", 4)):
@@ -157,7 +165,7 @@ def main(argv=None):
     noise_command.add_argument("--c-hold", type=float, required=True)
     arguments = parser.parse_args(argv)
 
-    handlers = {"channel": channel, "offset": offset, "wakeup": wakeup,
+    handlers = {"channel": channel, "offset": offset, "gain": gain, "wakeup": wakeup,
                 "powerdown": current, "supply": current, "noise": noise_figure,
                 "cmfb_loop": cmfb_loop, "dc_loop": dc_loop, "window": window}
     try:
