@@ -216,6 +216,18 @@ A step within one read left a tail that the servo took tens of us to remove
    left the same tail. Every bench that needs two settled levels now reaches each level from its
    own power-down release, and the extractors refuse a record that still moves.
 
+Levels read 10 to 20 us after their release were still moving
+   With the servo's slow re-centring after its bypass, the gain bench's 0 V level moved 0.13 to
+   0.30 mV over its averaged periods 10 to 18 us after the release. Read about 35 to 45 us after
+   each release (0 V from 3 us, +1 mV from a second release at 51 us, 100 us in all), the four
+   corners settled at 35.35, 35.47, 33.65 and 34.66 dB (typ, slow_cold, slow_hot, fast_hot). The
+   0 V level still moved 0.025 to 0.03 mV over the last five periods at typ and slow_cold, and the
+   +1 mV level at fast_hot peaked at 53.905 mV and fell to 53.828 mV by 99 us, both within the
+   0.12 mV bound (gain bench, four corners, extracted core). The gain, noise, channel and model
+   benches now read each level about 40 us after its release, and the wake-up bench takes its
+   final level 41 to 53 us after the release. The offset bench keeps its 58 us record for the
+   mismatch runs, because its 50 samples set most of the CPU time of the sign-off run.
+
 The sequencer took 60% of the CPU time of a channel transient
    The 280 transistors of the synthesised sequencer are more than half of the channel's, and
    ngspice evaluates each at every time point. The same 50 us channel deck took 44 s of CPU with
