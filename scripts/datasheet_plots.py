@@ -91,21 +91,16 @@ def _printed(path, name):
 
 
 def gain_corners(records, out):
-    model, channel = [], []
-    for corner in CORNERS:
-        model.append(_printed(records / "model" / corner / "run.log", "model_gain_db"))
-        try:
-            channel.append(_printed(records / "model" / corner / "run.log", "transistor_gain_db"))
-        except MeasurementError:
-            channel.append(np.nan)
+    model = [_printed(records / "model" / corner / "command.log", "model_gain_db") for corner in CORNERS]
+    channel = [_printed(records / "gain" / corner / "post.log", "gain_db") for corner in CORNERS]
     figure, axes = _figure()
     position = np.arange(len(CORNERS))
-    axes.plot(position, model, "o", label="model")
-    axes.plot(position, channel, "s", fillstyle="none", label="transistors")
+    axes.plot(position, channel, "s", fillstyle="none", markersize=9, label="transistors (gain bench)")
+    axes.plot(position, model, "o", label="model (model bench)")
     axes.axhline(30, color="grey", linestyle=":", linewidth=1)
     axes.set_xticks(position, list(CORNERS))
     axes.set_ylabel("gain (dB)")
-    axes.set_title("channel gain over the corners (model bench)")
+    axes.set_title("settled gain over the corners, extracted core")
     axes.legend(fontsize=8)
     _save(figure, out / "gain_corners.png")
 
