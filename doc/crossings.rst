@@ -60,6 +60,10 @@ The wider sense pairs give the CMFB tails 65 to 80 mV more margin at the slow cr
 quiescent common mode now sits 28 mV below vcm at ss_cold (it was 64.5 mV below at full scale in
 the first run, and the tail margin was 13 mV).
 
+Since the last run the channel bench reads each level about 40 us after its release, in a 100 us
+record solved with KLU, and the crossings have not been run with it. The figures below are from
+the 74 us deck that read each level 20 to 28 us after its release.
+
 The channel bench now runs on the extracted core (``doc/layout.rst``), and in the last run it gave
 no figure at any crossing. Its extractor refused the -5 mV level, whose held output still moved by
 0.138, 0.243, 0.123, 0.162, 0.138 and 0.133 mV over the averaged periods from 23 to 31 us at typ,

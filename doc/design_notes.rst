@@ -248,3 +248,11 @@ The extracted core made the sign-off run 235 to 298 CPU-minutes long
    from 151 to 235 and 298 CPU-minutes in two clean-clone CI runs of the same tree (8 cores). Stopping the sequencer's clock once
    valid is set saved 1% (198 against 201 s on the schematic channel) and a 50 ns step limit 8%
    (gain bench at the four corners), so neither was kept.
+
+Later reads made the sign-off run 461 CPU-minutes long
+   Reading each level about 40 us after its release lengthened the gain, noise and model records
+   from 58 to 100 us, the channel record from 74 to 100 us and the wake-up record from 60 to
+   80 us. The clean-clone CI run then took 27,646 s of user time (461 CPU-minutes) and 66 minutes
+   of wall time on 8 cores. KLU in place of the default solver took 11% off each long transient
+   with the same record to 15 nV (offset bench, typ, two samples), and is kept in the long decks
+   but not in the noise bench, where it breaks .noise.

@@ -123,16 +123,20 @@ still open, and the bench or run that covers it.
        error 3.5 to 4.4% at the slow corners), and a low-pass that settles within the bypass
        (gain 29.6 dB at fast_hot). A fifth, a zero input during the bypass with C_f precharged on
        the output, settled the 0 V read but left the chopped output 0.42 of a half step off centre
-       and the servo ringing. The servo keeps its first-cut low-pass, with C_f split.
-     - ``offset``, ``gain``, ``wakeup``, ``channel`` and ``noise``, whose extractors refuse the
-       moving records; listed in ``signoff/pending``
+       and the servo ringing. The servo keeps its first-cut low-pass, with C_f split. The gain,
+       noise, channel, wake-up and model benches read each level about 40 us after its release,
+       where the nominal 1 mV levels have settled at every corner. The full-scale levels at three
+       corners, the wake-up and every mismatch sample still move.
+     - ``gain``, ``noise`` and ``model`` met at every corner; ``channel`` at typ; ``wakeup`` and
+       ``offset`` and ``channel`` away from typ refuse or miss, listed in ``signoff/pending``
    * - R6
      - Offset, tone and gain were averaged over held samples that still moved.
      - serious
      - Every settled level is the mean of four periods, which must agree with each other and with
        the two periods after them within 0.12 mV, the kT/C noise of one reading. Each level of a
        bench starts from its own power-down release, because a step within a read leaves a
-       servo tail of tens of us.
+       servo tail of tens of us, and is read about 40 us after it, except in the offset bench,
+       whose 50 mismatch samples keep the 58 us record for run time.
      - pytest: a creeping record, a record that peaks and turns back, a peak inside the averaged
        periods, a settled record with a known offset, both orders of the two releases
    * - R7

@@ -92,9 +92,9 @@ Results
 -------
 
 Each column is one run of the model bench (``signoff sim signoff/fosse_chop.toml model``) on the
-extracted core, with the other blocks as schematics. Every transistor record was refused, so the
-transistor row holds the gain from the averaged periods without the settling check, which no row
-reads.
+extracted core, with the other blocks as schematics, and each level read about 40 us after its
+release (typ alone, the other three corners together, six runs at a time on eight cores). The
+clean-clone sign-off run gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -115,16 +115,16 @@ reads.
      - 35.77 dB
      - 34.04 dB
      - 35.11 dB
-   * - transistor gain, unsettled
-     - 35.37 dB
-     - 35.46 dB
-     - 33.64 dB
-     - 34.74 dB
-   * - largest movement of the transistor record
-     - 0.24 mV
-     - 0.18 mV
-     - 0.21 mV
-     - 0.34 mV
+   * - transistor gain, settled
+     - 35.35 dB
+     - 35.47 dB
+     - 33.65 dB
+     - 34.66 dB
+   * - gain error, model against transistors
+     - 0.13 dB
+     - 0.19 dB
+     - 0.20 dB
+     - 0.15 dB
    * - model offset, nominal devices
      - -4.55 uV
      - -4.04 uV
@@ -161,23 +161,24 @@ reads.
      - 4.95 pF, 83 fF, 0.73 pF, 0.266
      - 4.05 pF, 76 fF, 0.62 pF, 0.272
    * - ngspice CPU of the bench
-     - 386 s
-     - 330 s
-     - 330 s
-     - 379 s
+     - 509 s
+     - 516 s
+     - 522 s
+     - 520 s
 
-The CPU times were taken with two benches and other work on the machine. An earlier run at typ
-took 325 s, of which the channel transient took about 300 s.
+The CPU times were taken with other runs on the machine, and the 100 us channel transient takes
+most of each. With the earlier 58 us record every transistor gain was refused, because its 0 V
+level still moved 0.18 to 0.34 mV over the averaged periods.
 
-The gain bench's stimulus run to 100 us at typ (0 V from power-up and +1 mV from a second release
-at 51 us, outside CI, 497 s of CPU) gives a settled gain of 35.35 dB, 0.13 dB below the model.
+The model's wake-up of 15.98 us leaves out the servo's re-centring after its bypass. The wakeup
+bench gives 25.98 us at typ and slow_hot on the extracted core, and the difference is that tail.
 
 Model bench
 -----------
 
 ``PYTHONPATH=python python3 -m fosse_chop.model_bench`` is the ``model`` bench of
 ``signoff/fosse_chop.toml``. It runs the five block decks and then ``benches/model/gain.sp``, which
-is the gain bench's stimulus (0 V from power-up, +1 mV from a second release, 58 us) with the
+is the gain bench's stimulus (0 V from power-up, +1 mV from a second release at 51 us, 100 us) with the
 channel fixture. The transistor gain is read with the settled-record extraction of the gain bench.
 The bench prints ``gain_error_db`` only when that record is settled. When the record is refused it
 prints the reason, the model's figures and, under names that no row reads, the gain from the same

@@ -28,37 +28,42 @@ All figures below come from the clean-clone CI run of this tree (`signoff run` o
 other blocks are schematics with estimated wire loads. The loop benches break their loops inside
 the core, so they run its schematic. Each level that a bench reads is the mean of four clock
 periods, which must agree with each other and with the two periods after them within 0.12 mV (the
-kT/C noise of one held reading), and each level starts from its own power-down release. The DC
-servo still re-centres for tens of us after its bypass ends (design review R5, open after five
-recorded attempts), so every bench that reads a held level refuses its record and gives no figure.
+kT/C noise of one held reading). Each level starts from its own power-down release and, except in
+the offset bench, is read about 40 us after it, because the DC servo still re-centres for tens of
+us after its bypass ends (design review R5, open after five recorded attempts). The full
+datasheet is `doc/datasheet.rst`.
 
 | row | limit | typ | worst | at | bench |
 |---|---|---|---|---|---|
-| settled gain | >= 30 dB | no figure | | 0 V level moves 0.13 to 0.30 mV | gain |
-| full-scale gain of the whole channel after valid | >= 30 dB | no figure | | -5 mV level moves 0.14 to 0.27 mV | channel |
+| settled gain | >= 30 dB | 35.35 dB | 33.65 dB | slow_hot | gain |
+| full-scale gain of the whole channel after valid | >= 30 dB | 35.35 dB | no figure | +-5 mV levels move 0.15 to 0.30 mV at the other corners | channel |
+| held output error when valid rises | <= 1% | 0.36% | no figure | as the full-scale gain | channel |
+| wake-up to within 1%, 1 mV input, after a -5 mV read | <= 20 us (stretch 10) | 25.98 us | 25.98 us | slow_hot; no figure at slow_cold and fast_hot | wakeup |
+| input-referred noise at 1 kHz, estimate | <= 60 nV/rtHz (stretch 35) | 24.4 nV/rtHz | 31.0 nV/rtHz | fast_hot | noise |
 | residual input offset, untrimmed | <= 100 uV | | no figure | 0 V level moves 0.31 to 113 mV in the 30 samples | offset |
 | input-referred tone at f_ch | <= 10 uV rms | | no figure | as the offset | offset |
-| wake-up to within 1%, 1 mV input, after a -5 mV read | <= 20 us (stretch 10) | no figure | | final level moves 0.71 to 1.20 mV | wakeup |
-| input-referred noise at 1 kHz | <= 60 nV/rtHz (stretch 35) | no figure | | its gain level moves | noise |
 | power-down current, clock running | <= 300 nA | | 161 nA | fast_hot | powerdown |
 | active supply current | <= 150 uA | 63.8 uA | | typ | supply |
-| CMFB phase margin, R closed and open | >= 45 deg | 71.7 deg | 71.7 deg | typ | cmfb_loop |
-| servo phase margin, low-pass in place | >= 45 deg | | 83.2 deg | fast_hot | dc_loop |
-| servo phase margin, low-pass bypassed | >= 45 deg | | 98.0 deg | slow_hot | dc_loop |
-| servo loop gain at 1 kHz (project row) | >= 20 dB | | 21.9 dB | slow_cold | dc_loop |
-| core window gain at f_ch, extracted (core row) | >= 24 dB | 27.4 dB | 25.1 dB | slow_hot | window |
-| held output error when valid rises (project rows, channel and 30 samples) | <= 1% | no figure | | | channel, offset |
-| offset and tone over 10 samples at fast_hot and slow_cold (project rows) | <= 100 uV, <= 10 uV | no figure | | | offset |
-| wake-up and settled gain over the 30 samples at typ (project rows) | <= 20 us, >= 30 dB | no figure | | | offset |
-| model gain against the transistors | <= 0.5 dB | no figure | | 0 V level moves 0.127 mV (typ), 0.18 to 0.34 mV of movement at the four corners | model |
+| CMFB phase margin, R closed and open | >= 45 deg | 71.7 deg | 71.7 deg | typ | cmfb_loop (schematic core) |
+| servo phase margin, low-pass in place | >= 45 deg | 85.6 deg | 83.2 deg | fast_hot | dc_loop (schematic core) |
+| servo phase margin, low-pass bypassed | >= 45 deg | 98.8 deg | 98.0 deg | slow_hot | dc_loop (schematic core) |
+| servo loop gain at 1 kHz (project row) | >= 20 dB | 25.2 dB | 21.9 dB | slow_cold | dc_loop (schematic core) |
+| model gain against the transistors | <= 0.5 dB | 0.13 dB | 0.20 dB | slow_hot | model |
+| core window gain at f_ch (core row) | >= 24 dB | 27.4 dB | 25.1 dB | slow_hot | window, core alone |
+| sequencer testbench and reset test | 0 failures | 0 and 0 | | | logic |
+| sequencer setup and hold slack, 5% derate | >= 0 ns | | 19.37 ns and 0.133 ns | slow and fast | flow |
+| sequencer routing and DRC violations | 0 | 0 | | | flow |
+| offset, tone, wake-up, valid error and gain over mismatch (project rows) | as above | no figure | | no sample settles | offset |
 
 The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers
-74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS, its planted layout fault caught by
-LVS. The channel bench also prints the phase gaps, the common mode of aop and aon, its error
-against vcm and the lowest level of aop or aon. The records behind the missing figures are
-described in `doc/design_notes.rst`.
-Two CI runs of this tree took 235 and 298 CPU-minutes (37 and 43 minutes of wall time on 8
-cores), over the aim of about 150.
+74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS. The four planted faults are caught:
+the chopper's crossed gate phase by function_typ (-10.7 dB), a narrow bias reference diode by the
+supply current (213 uA), the sequencer's bypass decoded one count late by the logic bench, and C_s
+halves drawn the same way round by LVS. The records behind the missing figures are described in
+`doc/design_notes.rst`, and every row without a figure or below its limit stands in
+`signoff/pending`. The CI run took 461 CPU-minutes (27,646 s user) and 66 minutes of wall time on 8
+cores, three times the aim of about 150. The 50 offset samples take about 200 of them, and the
+later reads made the other channel transients up to 70% longer.
 
 ## Use
 
@@ -69,13 +74,19 @@ Two commands set up a fresh machine and run the work:
 | `make sim-typ` | synthesises the sequencer, draws the core and runs the whole channel at the typical corner (`signoff sim ... channel --corner typ`), printing its figures, or the reason that its record gives none |
 | `make test` | runs the extractor tests (pytest), then `signoff run` on each configuration in `signoff/` |
 
-`make logic` runs the sequencer's logic bench and reset test in Icarus Verilog (on the RTL and on
-the gate netlist, `python/fosse_chop/logic.py`), `make layout` draws the amplifier core into `build/layout/core.gds` (`doc/layout.rst`), `make wake`
-runs the wake-up bench at typical, `make leakage` prints the leakage of each kit cell
-in its power-down state at fast_hot, and `make crossings` runs each block's own bench and the whole
-channel at the crossings of the ranges (`benches/crossings.toml`, outside CI; results in
-`doc/crossings.rst`), and `make model` runs the model bench at the four corners and prints the
-model's linearity, its offset and tone over mismatch draws and its wake-up against N_B and N_V.
+Other targets, outside CI:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the amplifier core into `build/layout/core.gds` (`doc/layout.rst`) |
+| `make wake` | runs the wake-up bench at typical |
+| `make logic` | runs the sequencer's testbench and reset test in Icarus Verilog (on the RTL and on the gate netlist), then its flow |
+| `make flow` | runs the sequencer through the kit's OpenROAD flow to detailed route and times it at the slow and fast corners (`flow/run.sh`, work in `build/flow`) |
+| `make model` | runs the model bench at the four corners and prints the model's linearity, its offset and tone over 1,000 mismatch draws and its wake-up against N_B and N_V (`doc/model.rst`) |
+| `make datasheet` | draws the datasheet's plots from the records of the last sign-off run (`RECORDS=...` to take another) |
+| `make leakage` | prints the leakage of each kit cell in its power-down state at fast_hot |
+| `make crossings` | runs each block's own bench and the whole channel at the crossings of the ranges (`benches/crossings.toml`, results in `doc/crossings.rst`) |
+
 CI runs `.ci/run`, which installs the Python packages in a virtual environment under `build/`,
 calls `make test` and prints `signoff/pending`.
 
@@ -87,8 +98,9 @@ calls `make test` and prints `signoff/pending`.
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with `read_slang` | synthesis of the sequencer |
 | Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the sequencer's logic bench and reset test, with the kit's Verilog cell models |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD | the sequencer's place and route and its timing |
 | KLayout's Python module under `$PYTHON_EXE` | the core's layout script |
-| Python 3 with numpy and pytest (`requirements.txt`) | the extractors and their tests |
+| Python 3 with numpy, pytest and matplotlib (`requirements.txt`) | the extractors, the model and their tests, and the datasheet plots |
 | IHP SG13G2 under `$PDK_ROOT` | devices, standard cells and corners |
 
 ## Ports
@@ -110,9 +122,10 @@ calls `make test` and prints `signoff/pending`.
 | `cells/` | one subcircuit a block: chopper, amp (with the servo in servo.spice), cmfb, core, cds, bias, clockgen, and the top fosse_chop |
 | `rtl/sequencer.sv` | the wake-up sequencer |
 | `layout/` | the klayout.db script that draws the core, and the one that draws its picture |
-| `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, and the generator of the kit cell leakage bench |
+| `scripts/` | the sequencer's synthesis script, the netlist writer that turns it into a SPICE subcircuit under `build/`, the generator of the kit cell leakage bench and the datasheet's plot script |
 | `benches/` | ngspice benches of the channel, of the feedback loops and of each block (`block_*`), the crossing corners and the model's block decks (`model/`); `benches/logic/` holds the sequencer's SystemVerilog bench around a model of the analog side, and its reset test |
 | `python/fosse_chop/` | extractors of gain, offset, tone, wake-up time, phase gaps, loop margins and the noise fold, the channel model with its bench, and the readers of the logic bench and the flow |
 | `tests/` | pytest tests of the extractors, self-made cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the crossings, the core layout and the channel model |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the crossings, the core layout and the channel model |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and its constraints |
