@@ -30,7 +30,12 @@ def _figure():
     return figure, axes
 
 
-def _save(figure, path):
+def _save(figure, axes, labels, title, path, legend=True):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title)
+    if legend:
+        axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -43,11 +48,8 @@ def wakeup(records, out):
         record = read_wrdata(records / "wakeup" / corner / "wave.txt", ("clk", "pd", "vin", "out"))
         edges, held = held_samples(record["time"], record["out"], record["clk"], vdd)
         axes.plot(edges * 1e6, held * 1e3, ".-", markersize=3, label=corner)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("held output (mV)")
-    axes.set_title("-5 mV read, power-down, release with +1 mV (wakeup bench)")
-    axes.legend(fontsize=8)
-    _save(figure, out / "wakeup.png")
+    _save(figure, axes, ("time (us)", "held output (mV)"),
+          "-5 mV read, power-down, release with +1 mV (wakeup bench)", out / "wakeup.png")
 
 
 def offset_samples(records, out):
@@ -60,11 +62,10 @@ def offset_samples(records, out):
         edges, held = held_samples(record["time"], record["out"], record["clk"], 1.2)
         first_read = edges < 26e-6
         axes.plot(edges[first_read] * 1e6, held[first_read] * 1e3, linewidth=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("held output (mV)")
     axes.set_yscale("symlog", linthresh=1)
-    axes.set_title(f"0 V input from release, {len(runs)} mismatch samples at typ (offset bench)")
-    _save(figure, out / "offset_samples.png")
+    _save(figure, axes, ("time (us)", "held output (mV)"),
+          f"0 V input from release, {len(runs)} mismatch samples at typ (offset bench)",
+          out / "offset_samples.png", legend=False)
 
 
 def noise_spectrum(records, out):
@@ -73,11 +74,8 @@ def noise_spectrum(records, out):
         spectrum = read_wrdata(records / "noise" / corner / "noise.txt", ("onoise_spectrum",), scale="frequency")
         axes.loglog(spectrum["frequency"], spectrum["onoise_spectrum"] * 1e9, label=corner)
     axes.axvline(500e3, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("aop - aon noise (nV/rtHz)")
-    axes.set_title("amplifier output noise before folding (noise bench, .noise)")
-    axes.legend(fontsize=8)
-    _save(figure, out / "noise_spectrum.png")
+    _save(figure, axes, ("frequency (Hz)", "aop - aon noise (nV/rtHz)"),
+          "amplifier output noise before folding (noise bench, .noise)", out / "noise_spectrum.png")
 
 
 def _printed(path, name):
@@ -87,7 +85,10 @@ def _printed(path, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(), flags=re.MULTILINE)
     if len(found) != 1:
         raise MeasurementError(f"{path}: {len(found)} lines for {name}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: {name} is not a number") from None
 
 
 def gain_corners(records, out):
@@ -99,10 +100,8 @@ def gain_corners(records, out):
     axes.plot(position, model, "o", label="model (model bench)")
     axes.axhline(30, color="grey", linestyle=":", linewidth=1)
     axes.set_xticks(position, list(CORNERS))
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("settled gain over the corners, extracted core")
-    axes.legend(fontsize=8)
-    _save(figure, out / "gain_corners.png")
+    _save(figure, axes, ("corner", "gain (dB)"), "settled gain over the corners, extracted core",
+          out / "gain_corners.png")
 
 
 def main(argv):
