@@ -36,6 +36,20 @@ def period_means(time, held, edges, segment, periods, lag=50e-9):
     return np.array(means), starts, ends
 
 
+def window_movement(time, held, edges, segment, averaged=AVERAGED, later=LATER):
+    """Mean held output over `averaged` periods near the end of a segment, and how it moves.
+
+    Returns (mean, spread, drift, start, end, last): the spread is the peak-to-peak
+    of the averaged period means, the drift the mean of the `later` periods after
+    them less the averaged mean, and start, end and last bound the averaged
+    periods and the later ones.
+    """
+    means, starts, ends = period_means(time, held, edges, segment, averaged + later)
+    window, after = means[:averaged], means[averaged:]
+    return (float(np.mean(window)), float(np.ptp(window)), float(np.mean(after) - np.mean(window)),
+            starts[0], ends[averaged - 1], ends[-1])
+
+
 def settled_window(time, held, edges, segment, averaged=AVERAGED, later=LATER, bound=SETTLED):
     """Mean held output over settled periods near the end of a segment, with the window's span.
 
@@ -43,18 +57,16 @@ def settled_window(time, held, edges, segment, averaged=AVERAGED, later=LATER, b
     other and with the mean of the `later` periods after them within bound.
     A record that still creeps, or that peaks and turns back, is refused.
     """
-    means, starts, ends = period_means(time, held, edges, segment, averaged + later)
-    window, after = means[:averaged], means[averaged:]
-    if np.ptp(window) > bound:
+    mean, spread, drift, start, end, last = window_movement(time, held, edges, segment, averaged, later)
+    if spread > bound:
         raise MeasurementError(
-            f"held output moves {np.ptp(window) * 1e3:.3f} mV over the averaged periods "
-            f"{starts[0] * 1e6:.1f} to {ends[averaged - 1] * 1e6:.1f} us")
-    drift = float(np.mean(after) - np.mean(window))
+            f"held output moves {spread * 1e3:.3f} mV over the averaged periods "
+            f"{start * 1e6:.1f} to {end * 1e6:.1f} us")
     if abs(drift) > bound:
         raise MeasurementError(
             f"held output moves {drift * 1e3:.3f} mV from the averaged periods to the "
-            f"{later} after them, by {ends[-1] * 1e6:.1f} us")
-    return float(np.mean(window)), starts[0], ends[averaged - 1]
+            f"{later} after them, by {last * 1e6:.1f} us")
+    return mean, start, end
 
 
 def segment_mean(time, held, edges, segment):

@@ -226,12 +226,9 @@ def unsettled_gain(record, vdd):
     levels, movement = [], 0.0
     for level in GAIN_LEVELS:
         segment = segment_at(segments, level, 20e-6)
-        means, _, _ = extract.period_means(record["time"], record["out"], edges, segment,
-                                           extract.AVERAGED + extract.LATER)
-        window = means[:extract.AVERAGED]
-        movement = max(movement, float(np.ptp(window)),
-                       abs(float(np.mean(means[extract.AVERAGED:]) - np.mean(window))))
-        levels.append((float(np.mean(window)), segment[2]))
+        mean, spread, drift, _, _, _ = extract.window_movement(record["time"], record["out"], edges, segment)
+        movement = max(movement, spread, abs(drift))
+        levels.append((mean, segment[2]))
     (low, level_low), (high, level_high) = levels
     return extract.gain_db((high - low) / (level_high - level_low)), movement
 
