@@ -6,7 +6,6 @@ RECORDS is a run's spec folder (build/signoff/fosse_chop/spec), OUT the
 folder for the PNG files. A missing record stops the script.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from fosse_chop.waveform import MeasurementError, held_samples, read_wrdata  # noqa: E402
+from fosse_chop.waveform import MeasurementError, held_samples, read_measures, read_wrdata  # noqa: E402
 
 CORNERS = {"typ": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_hot": 1.32}
 SIZE = (6.4, 3.6)
@@ -80,15 +79,7 @@ def noise_spectrum(records, out):
 
 def _printed(path, name):
     """A figure printed as `name = value` in a run's log."""
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise MeasurementError(f"{path}: {len(found)} lines for {name}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise MeasurementError(f"{path}: {name} is not a number") from None
+    return read_measures(path, (name,))[name]
 
 
 def gain_corners(records, out):

@@ -4,12 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+from .waveform import NUMBER
+
 
 class ReportError(Exception):
     pass
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PATH_SLACK = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
 WORST = re.compile(rf"^worst_slack (max|min) ({NUMBER})\s*$")
 

@@ -16,15 +16,12 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, model
-from .waveform import MeasurementError, crossings, read_wrdata, segment_at, steps
+from .waveform import MeasurementError, crossings, read_measures, read_wrdata, segment_at, steps
 
 DECKS = Path("benches/model")
 BLOCKS = ("core", "clock", "cds", "chopper", "noise")
 TRANSIENT = ("clk", "pd", "vin", "out")
 GAIN_LEVELS = (0.0, 1e-3)
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)")
 
 # fit band of the core transfer, over the harmonics that carry the window integral
 FIT_BAND = (100e3, 20e6)
@@ -35,31 +32,6 @@ ERROR_BAND = (100e3, 10e6)
 
 class SimulationError(Exception):
     """An ngspice run that failed or left no output."""
-
-
-def read_measures(path, names):
-    """Values printed as `name = number` in an ngspice log, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise MeasurementError(f"{path}: {name} printed twice")
-        if not re.fullmatch(NUMBER, text):
-            raise MeasurementError(f"{path}: {name} is not a number: {text}")
-        value = float(text)
-        if not np.isfinite(value):
-            raise MeasurementError(f"{path}: {name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{path}: not printed: {', '.join(missing)}")
-    return found
 
 
 def read_sweep(path):

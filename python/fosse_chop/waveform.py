@@ -1,8 +1,13 @@
 """Reading ngspice wrdata files and finding edges and held samples in them."""
 
+import re
 from pathlib import Path
 
 import numpy as np
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)")
 
 
 class MeasurementError(Exception):
@@ -49,6 +54,31 @@ def read_wrdata(path, names, scale="time"):
     for name in names:
         columns[name] = data[:, header.index(name)]
     return columns
+
+
+def read_measures(path, names):
+    """Values printed as `name = number` in an ngspice log, each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = MEASURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise MeasurementError(f"{path}: {name} printed twice")
+        if not re.fullmatch(NUMBER, text):
+            raise MeasurementError(f"{path}: {name} is not a number: {text}")
+        value = float(text)
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}: {name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: not printed: {', '.join(missing)}")
+    return found
 
 
 def crossings(time, signal, level, rising=True):
