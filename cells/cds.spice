@@ -1,10 +1,10 @@
 .subckt cds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b q q_b h h_b vdd vss
 
 * series capacitors, path a reads in phi2 and path b in phi1
-xcap aop xap cap_cmim w=36.5u l=36.5u $ 2p, the path in reset is most of the amplifier's load
-xcbp aop xbp cap_cmim w=36.5u l=36.5u $ matches xcap
-xcan aon xan cap_cmim w=36.5u l=36.5u $ matches xcap
-xcbn aon xbn cap_cmim w=36.5u l=36.5u $ matches xcap
+xcap aop xap cap_cmim w=31.6u l=31.6u $ 1.5p, the path in reset is the amplifier's load
+xcbp aop xbp cap_cmim w=31.6u l=31.6u $ matches xcap
+xcan aon xan cap_cmim w=31.6u l=31.6u $ matches xcap
+xcbn aon xbn cap_cmim w=31.6u l=31.6u $ matches xcap
 
 * pre-holds
 xcpap pap vss cap_cmim w=28.3u l=28.3u $ 1.2p, hold factor near 0.1 against the 0.2p next stage
