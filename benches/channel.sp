@@ -13,7 +13,8 @@ ishunt vicm_node shunt_p pwl(0 -5 50u -5 50.1u 5 100u 5)
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn) v(valid)
-save v(xdut.aop) v(xdut.aon) v(xdut.vcm) v(xdut.phi1) v(xdut.phi2) v(xdut.r) v(xdut.h)
+save v(xdut.aop) v(xdut.aon) v(xdut.vcm) v(xdut.phi1) v(xdut.phi2) v(xdut.ra) v(xdut.rb) v(xdut.sa)
+save v(xdut.sb) v(xdut.q) v(xdut.h)
 tran 20n 100u
 let vin = v(shunt_p) - v(vicm_node)
 let out = v(outp) - v(outn)
@@ -25,8 +26,12 @@ let aon = v(xdut.aon)
 let vcm = v(xdut.vcm)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
-let r = v(xdut.r)
+let ra = v(xdut.ra)
+let rb = v(xdut.rb)
+let sa = v(xdut.sa)
+let sb = v(xdut.sb)
+let q = v(xdut.q)
 let h = v(xdut.h)
-wrdata wave.txt clk pd vin out valid aop aon vcm phi1 phi2 r h
+wrdata wave.txt clk pd vin out valid aop aon vcm phi1 phi2 h q ra rb sa sb
 .endc
 .end

@@ -100,14 +100,18 @@ xkrbn rb xbn cparasitic c=2f
 xkrbbn rb_b xbn cparasitic c=2f
 
 * clock coupling onto the outputs
-* the extra 0.3f from ra onto outp stands for routing mismatch; ra toggles once a period while
-* the outputs hold, so this term sets the tone at the chopper frequency
+* every phase line runs beside its complement, so a routing mismatch couples both; the extra 0.3f
+* from ra and ra_b onto outp stands for that mismatch, and what is left of it is the skew between them
 xkraop ra outp cparasitic c=1.3f
+xkrabop ra_b outp cparasitic c=1.3f
 xkrbop rb outp cparasitic c=1f
+xkrbbop rb_b outp cparasitic c=1f
 xkhop h outp cparasitic c=1f
 xkhbop h_b outp cparasitic c=1f
 xkraon ra outn cparasitic c=1f
+xkrabon ra_b outn cparasitic c=1f
 xkrbon rb outn cparasitic c=1f
+xkrbbon rb_b outn cparasitic c=1f
 xkhon h outn cparasitic c=1f
 xkhbon h_b outn cparasitic c=1f
 

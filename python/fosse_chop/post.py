@@ -38,7 +38,7 @@ def _print(figures):
 
 
 def channel(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm", "phi1", "phi2", "r", "h"))
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm") + phases.LINES)
     value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
     error, valid_time = extract.valid_error(record, vdd)
     figures = {"fullscale_gain_db": extract.gain_db(value), "valid_error_pct": error * 100,
