@@ -1,10 +1,10 @@
 fosse-chop noise bench
-.param release=3.02u sleep=50.02u wake=51.02u
+.param release=3.02u sleep=60u wake=61u
 .include $ROOT/cells/fosse_chop.spice
 .include $ROOT/benches/fixture.spice
 
-* gain of the clocked channel, as in the gain bench: 0 V, then +1 mV from a second release
-ishunt vicm_node shunt_p pwl(0 0 50u 0 50.1u 1 100u 1)
+* gain of the clocked channel, as in the gain bench: +1 mV from the release, then 0 V
+ishunt vicm_node shunt_p pwl(0 1 33.1u 1 33.2u 0 54u 0)
 
 * static copy as in the CDS window: chopper in phi1, R and H open, servo in place
 * it has a supply of its own, since the fixture's supplies ramp from 0 and .noise takes the values at t = 0
@@ -32,7 +32,7 @@ noise v(aop_static, aon_static) vdiff_static dec 20 10 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
 save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn)
-tran 20n 100u
+tran 20n 54u
 let vin = v(shunt_p) - v(vicm_node)
 let out = v(outp) - v(outn)
 let clk = v(clk)

@@ -104,6 +104,22 @@ def test_common_mode_error_has_its_sign():
 
 
 @pytest.mark.parametrize("swap", [False, True])
+def test_differential_mean_has_its_sign(swap):
+    # aop - aon is 3 swing - 0.02 V, and the swing averages out over whole periods
+    record = output_record()
+    expected = -0.02
+    if swap:
+        record["aop"], record["aon"] = record["aon"], record["aop"]
+        expected = 0.02
+    assert phases.differential_mean(record, 0.0) == pytest.approx(expected, abs=1e-3)
+
+
+def test_differential_mean_outside_the_record_fails():
+    with pytest.raises(MeasurementError):
+        phases.differential_mean(output_record(), 5e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
 def test_lowest_output_of_either_side(swap):
     record = output_record()
     if swap:

@@ -90,6 +90,12 @@ def common_mode_error(record, start, end=None):
     return float(np.mean((record["aop"][inside] + record["aon"][inside]) / 2 - record["vcm"][inside]))
 
 
+def differential_mean(record, start, end=None):
+    """Mean of aop - aon between two times."""
+    inside = _between(record["time"], start, end)
+    return float(np.mean(record["aop"][inside] - record["aon"][inside]))
+
+
 def lowest_output(record, start, end=None):
     """Lowest level that aop or aon reaches between two times."""
     inside = _between(record["time"], start, end)

@@ -42,7 +42,8 @@ def channel(folder, vdd, arguments):
     value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
     error, valid_time = extract.valid_error(record, vdd)
     figures = {"fullscale_gain_db": extract.gain_db(value), "valid_error_pct": error * 100,
-               "valid_us": valid_time * 1e6}
+               "valid_us": valid_time * 1e6,
+               "step_error_pct": extract.step_error(record, -arguments.step, arguments.step, vdd) * 100}
     # the phases, and aop and aon, are judged from valid to the second power-down, at -5 mV
     sleep = crossings(record["time"], record["pd"], vdd / 2, rising=True)
     sleep = sleep[sleep > valid_time]
@@ -57,13 +58,20 @@ def channel(folder, vdd, arguments):
 
 
 def offset(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid",))
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm"))
     residual, tone, value = extract.offset_tone(record, arguments.step, vdd)
     wake, _ = extract.wake_time(record, vdd, arguments.step)
     error, valid_time = extract.valid_error(record, vdd, level=arguments.step)
+
+    # the servo's range and the CMFB's hold over the first period after valid
+    period = 1 / arguments.clock
+    differential = phases.differential_mean(record, valid_time, valid_time + period)
+    common = phases.common_mode_error(record, valid_time, valid_time + period)
     return {"offset_uv": abs(residual) * 1e6, "offset_signed_uv": residual * 1e6,
             "tone_uv": tone * 1e6, "gain_db": extract.gain_db(value),
-            "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6}
+            "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6,
+            "aop_aon_mean_mv": abs(differential) * 1e3, "aop_aon_mean_signed_mv": differential * 1e3,
+            "aop_aon_cm_error_mv": abs(common) * 1e3}
 
 
 def gain(folder, vdd, arguments):
@@ -157,6 +165,7 @@ def main(argv=None):
     commands.add_parser("cmfb_loop")
     commands.add_parser("dc_loop")
     commands.add_parser("window").add_argument("--at", type=float, default=500e3)
+    commands.choices["offset"].add_argument("--clock", type=float, default=500e3)
     noise_command = commands.choices["noise"]
     noise_command.add_argument("--at", type=float, default=1e3)
     noise_command.add_argument("--clock", type=float, default=500e3)
