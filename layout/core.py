@@ -41,7 +41,7 @@ PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd v
 
 # the halves of each pair go to opposite ends of every channel and of the spines, which keeps
 # differential coupling off the folding nodes and the outputs
-PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb ka kb sp sn x y ta tb ta2 tb2".split()
+PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn x y ta tb ta2 tb2".split()
 
 
 def order(nets):
@@ -79,43 +79,46 @@ def place(name, params, x, y):
 
 # device table, nets as (drain, gate, source)
 pair = {"A": ("fn", "ap", "sa"), "B": ("fp", "an", "sb"), "D": ("vss", "vss", "vss")}
+tail = {"A": ("sa", "vbn", "sa1"), "C": ("sa1", "vbn", "sa2"), "E": ("sa2", "vbn", "vss"),
+        "B": ("sb", "vbn", "sb1"), "D": ("sb1", "vbn", "sb2"), "F": ("sb2", "vbn", "vss")}
 MOS_ROWS = [
     ("nmos", [("DABBAABBAD", 13.5, 2, pair)]),
-    ("nmos", [("ABABAB", 2, 2, {"A": ("sa", "vbn", "vss"), "B": ("sb", "vbn", "vss")}),
+    ("nmos", [("ABCDEFFEDCBAABCDEF", 5.3, 2, tail),
               ("AB", 3.7, 4, {"A": ("ka", "vsink", "vss"), "B": ("kb", "vsink", "vss")}),
               ("A", 1.85, 4, {"A": ("vsink", "vsink", "vss")}),
               ("A", 1, 0.13, {"A": ("vsink", "pd", "vss")})]),
     ("nmos", [("ABBA", 16, 2, {"A": ("aop", "vnc", "ka"), "B": ("aon", "vnc", "kb")})]),
-    ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "gp"), "B": ("aon", "lpf_bypass", "gn")}),
+    ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp"), "B": ("aon", "lpf_bypass", "kn")}),
               ("AB", 4, 1, {"A": ("fp", "gp", "sp"), "B": ("fn", "gn", "sn")}),
-              ("AB", 0.4, 2, {"A": ("sp", "vbn", "vss"), "B": ("sn", "vbn", "vss")})]),
+              ("A", 0.8, 2, {"A": ("st", "vbn", "vss")})]),
     ("nmos", [("ACBD", 8, 1, {"A": ("x", "aop", "ta"), "C": ("y", "vcm", "ta"),
                               "B": ("x", "aon", "tb"), "D": ("y", "vcm", "tb")}),
               ("AB", 0.8, 2, {"A": ("ta2", "vbn", "vss"), "B": ("tb2", "vbn", "vss")}),
               ("AB", 2, 0.13, {"A": ("ta", "pd_b", "ta2"), "B": ("tb", "pd_b", "tb2")})]),
     ("pmos", [("ABABABABABABABAB", 4, 2, {"A": ("fp", "vbp", "vdd"), "B": ("fn", "vbp", "vdd")})]),
     ("pmos", [("ABBA", 20, 2, {"A": ("aop", "vpc", "fp"), "B": ("aon", "vpc", "fn")})]),
-    ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "gp"), "B": ("aon", "lpf_bypass_b", "gn")}),
+    ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "kp"), "B": ("aon", "lpf_bypass_b", "kn")}),
               ("AB", 2, 1, {"A": ("x", "x", "vdd"), "B": ("y", "y", "vdd")}),
               ("A", 2, 1, {"A": ("vsink", "x", "vdd")}),
               ("AB", 1, 0.13, {"A": ("x", "pd_b", "vdd"), "B": ("y", "pd_b", "vdd")})]),
 ]
 
-# rhigh strings, 16 units of R1 then 4 of R2 a side
-RES_PATTERN = "PN" * 20 + "R"
+# rhigh strings, 16 units of R1 then 4 of R2 a side, then four degeneration units a side into st
+RES_PATTERN = "PN" * 20 + "STSTSTST"
 RES_LENGTH = 128
 STRINGS = {
     "P": ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"],
     "N": ["aon"] + [f"r1n{k}" for k in range(1, 16)] + ["gn"] + [f"r2n{k}" for k in range(1, 4)] + ["kn"],
 }
 EXTERNAL = {"aop", "aon", "gp", "gn", "kp", "kn"}
+DEGENERATION = {"S": "sp", "T": "sn"}
 
 # mim units as (top plate, bottom plate, side)
 CS_SIDE = 66.34
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
         "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
-        "L": ("aop", "vss", 42.43), "M": ("aon", "vss", 42.43)}
-CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "PN", "LM"]
+        "G": ("gp", "gn", 11.5), "H": ("gn", "gp", 11.5)}
+CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "PN", "GH"]
 
 
 def mos(kind, w, l, x, y, nets):
@@ -192,18 +195,18 @@ def mos_row(kind, groups, y):
 def res_row(y):
     terminals = []
     heads = {}
+    feet = []
     count = {"P": 0, "N": 0}
     x = RING_MARGIN
     low, high = y - 0.28, y + RES_LENGTH + 0.28
     for letter in RES_PATTERN:
         place("rhigh", {"model": "res_rhigh", "w": "0.5u", "l": f"{RES_LENGTH}u", "b": "0"}, x, y)
         cx = x + 0.25
-        if letter == "R":
-            terminals.append((cx, high, "sp"))
+        if letter in DEGENERATION:
+            terminals.append((cx, high, DEGENERATION[letter]))
             vias("Via1", cx, high)
             vias("Via1", cx, low)
-            box("Metal2", cx - 0.2, low - 0.15, cx + 1.5, low + 0.15)
-            terminals.append((cx + 1.5, low, "sn"))
+            feet.append(cx)
             x += RES_PITCH
             continue
         k = count[letter] = count[letter] + 1
@@ -232,6 +235,15 @@ def res_row(y):
                 box("Metal2", xe - 0.2, head - 0.2, xe + 0.2, head + 0.2)
                 vias("Via2", xe, head)
             box("Metal3", xa - 0.2, head - 0.15, xb + 0.2, head + 0.15)
+
+    # degeneration feet joined on metal2 below the row, taken up beside the last unit
+    level = low - 1.2
+    for xe in feet:
+        box("Metal2", xe - M2_WIDTH / 2, low + 0.15, xe + M2_WIDTH / 2, level)
+    riser = feet[-1] + RES_PITCH / 2
+    box("Metal2", feet[0] - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
+    box("Metal2", riser - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, low + 0.15)
+    terminals.append((riser, low, "st"))
     return terminals, y + RES_LENGTH + 2.0, x
 
 
