@@ -39,13 +39,19 @@ SHORT_GATE = 0.6
 
 PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd vss".split()
 
-# the halves of each pair go to opposite ends of every channel and of the spines, which keeps
-# differential coupling off the folding nodes and the outputs
+# the halves of each pair go to opposite ends of every channel, swapped from one channel to the next,
+# and their spines sit side by side, so that both halves carry about the same wiring capacitance
 PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn x y ta tb ta2 tb2".split()
+PARTNER = dict(zip(PAIRS[::2], PAIRS[1::2])) | dict(zip(PAIRS[1::2], PAIRS[::2]))
 
 
-def order(nets):
-    side = {net: 2 * (i % 2) for i, net in enumerate(PAIRS)}
+def beside(nets):
+    rank = {net: i for i, net in enumerate(PAIRS)}
+    return sorted(nets, key=lambda net: (net in rank, rank.get(net, 0) // 2, rank.get(net, 0) % 2, net))
+
+
+def order(nets, flip=False):
+    side = {net: 2 * ((i + flip) % 2) for i, net in enumerate(PAIRS)}
     return sorted(nets, key=lambda net: (side.get(net, 1), net))
 
 layout = db.Layout()
@@ -247,8 +253,8 @@ def res_row(y):
     return terminals, y + RES_LENGTH + 2.0, x
 
 
-def channel(terminals, y):
-    nets = order({net for _, _, net in terminals})
+def channel(terminals, y, flip):
+    nets = order({net for _, _, net in terminals}, flip)
     tracks = {net: y + 1.0 + i * TRACK_PITCH for i, net in enumerate(nets)}
     for x, y0, net in terminals:
         ty = tracks[net]
@@ -260,8 +266,8 @@ def channel(terminals, y):
 
 def cap_rows(y):
     rows = []
-    for pattern in CAP_ROWS:
-        nets = order({net for letter in pattern for net in CAPS[letter][:2]})
+    for row, pattern in enumerate(CAP_ROWS):
+        nets = order({net for letter in pattern for net in CAPS[letter][:2]}, row % 2)
         cy = y + 0.5 + (len(nets) - 1) * CAP_TRACK_PITCH + 4.1
         tracks = {net: cy - 4.1 - i * CAP_TRACK_PITCH for i, net in enumerate(nets)}
         ends = {net: [] for net in nets}
@@ -295,14 +301,14 @@ def cap_rows(y):
 channels = []
 y = 0.0
 right = 0.0
-for kind, groups in MOS_ROWS:
+for row, (kind, groups) in enumerate(MOS_ROWS):
     terminals, y = mos_row(kind, groups, y)
     right = max(right, max(x for x, _, _ in terminals) + RING_MARGIN + 1)
-    tracks, ends, y = channel(terminals, y + 1.0)
+    tracks, ends, y = channel(terminals, y + 1.0, row % 2)
     channels.append((tracks, ends))
 terminals, y, res_right = res_row(y + 3.0)
 right = max(right, res_right)
-tracks, ends, y = channel(terminals, y + 1.0)
+tracks, ends, y = channel(terminals, y + 1.0, len(MOS_ROWS) % 2)
 channels.append((tracks, ends))
 
 # mim array over the transistors
@@ -314,29 +320,37 @@ uses = {}
 for tracks, _ in channels + cap_channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spined = order(net for net in uses if uses[net] > 1 or net in PORTS)
+spined = beside(net for net in uses if uses[net] > 1 or net in PORTS)
 spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spined)}
 levels = {net: [] for net in spined}
 pin_y = max(max(t.values()) for t, _ in channels + cap_channels) + 3.0
 
+
+# both halves of a pair start at the same end, so that their tracks carry the same capacitance
+def span(net, tracks, ends):
+    nets = [net, PARTNER[net]] if PARTNER.get(net) in tracks else [net]
+    return [min(x for n in nets for x in ends[n])] + ends[net] + ([spine_x[net]] if net in spine_x else [])
+
+
 for tracks, ends in channels:
     for net, ty in tracks.items():
-        xs = ends[net] + ([spine_x[net]] if net in spine_x else [])
+        xs = span(net, tracks, ends)
         box("Metal3", min(xs) - TRACK_WIDTH, ty - TRACK_WIDTH / 2, max(xs) + TRACK_WIDTH, ty + TRACK_WIDTH / 2)
         if net in spine_x:
             vias("Via3", spine_x[net], ty)
             levels[net].append(ty)
 for tracks, ends in cap_channels:
     for net, ty in tracks.items():
-        xs = ends[net] + [spine_x[net]]
+        xs = span(net, tracks, ends)
         half = CAP_TRACK_WIDTH / 2
         box("Metal5", min(xs) - 1.0, ty - half, max(xs) + half, ty + half)
         vias("Via4", spine_x[net], ty, 2)
         levels[net].append(ty)
 
 for net, x in spine_x.items():
-    low = min(levels[net]) - 0.5
-    high = pin_y + 0.5 if net in PORTS else max(levels[net]) + 0.5
+    both = levels[net] + levels.get(PARTNER.get(net), [])
+    low = min(both) - 0.5
+    high = pin_y + 0.5 if net in PORTS else max(both) + 0.5
     box("Metal4", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
 
 # port pins on metal2 at the top of each spine
