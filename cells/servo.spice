@@ -50,8 +50,8 @@ xcfp kp kn cap_cmim w=53.7u l=53.7u ; 4.35 pf, with xcfn 8.7 pf
 xcfn kn kp cap_cmim w=53.7u l=53.7u ; matches xcfp
 
 * gate capacitor
-xcgp gp gn cap_cmim w=11.5u l=11.5u ; 0.2 pf, pole with r1 || r2 near 150 khz keeps the strings' noise off f_ch
-xcgn gn gp cap_cmim w=11.5u l=11.5u ; matches xcgp
+xcgp gp gn cap_cmim w=9.2u l=9.2u ; 0.13 pf, pole with r1 || r2 near 220 khz keeps the strings' noise off f_ch
+xcgn gn gp cap_cmim w=9.2u l=9.2u ; matches xcgp
 
 * bypass switches
 * they short r1 and r2 together, so that c_f is charged through the servo loop itself
@@ -59,6 +59,10 @@ xbpn aop lpf_bypass kp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xbpp aop lpf_bypass_b kp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 xbnn aon lpf_bypass kn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 xbnp aon lpf_bypass_b kn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
+
+* degeneration bypass
+* the bypass also shorts sp to sn, so that the servo charges c_f with its full gm within the bypass
+xbd sp lpf_bypass sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
 
 * degenerated pair
 xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 2/gm of 80 kohm

@@ -96,7 +96,8 @@ MOS_ROWS = [
     ("nmos", [("ABBA", 16, 2, {"A": ("aop", "vnc", "ka"), "B": ("aon", "vnc", "kb")})]),
     ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp"), "B": ("aon", "lpf_bypass", "kn")}),
               ("AB", 4, 1, {"A": ("fp", "gp", "sp"), "B": ("fn", "gn", "sn")}),
-              ("A", 0.8, 2, {"A": ("st", "vbn", "vss")})]),
+              ("A", 0.8, 2, {"A": ("st", "vbn", "vss")}),
+              ("A", 1, 0.13, {"A": ("sp", "lpf_bypass", "sn")})]),
     ("nmos", [("ACBD", 8, 1, {"A": ("x", "aop", "ta"), "C": ("y", "vcm", "ta"),
                               "B": ("x", "aon", "tb"), "D": ("y", "vcm", "tb")}),
               ("AB", 0.8, 2, {"A": ("ta2", "vbn", "vss"), "B": ("tb2", "vbn", "vss")}),
@@ -123,7 +124,7 @@ DEGENERATION = {"S": "sp", "T": "sn"}
 CS_SIDE = 66.34
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
         "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
-        "G": ("gp", "gn", 11.5), "H": ("gn", "gp", 11.5)}
+        "G": ("gp", "gn", 9.2), "H": ("gn", "gp", 9.2)}
 CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "PN", "GH"]
 
 
