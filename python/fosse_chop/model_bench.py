@@ -83,24 +83,30 @@ def fit_core(folder):
     return core, error
 
 
-PHASE_EDGES = ("clk_rise_s", "clk_fall_s", "h_close_s", "h_open_s", "phi2_open_s", "phi1_close_s",
-               "r_close_s", "r_open_s", "phi1_open_s", "phi2_close_s")
+PHASE_EDGES = ("clk_rise_s", "sa_close_s", "sa_open_s", "h_close_s", "h_open_s", "ra_close_s", "rb_open_s",
+               "phi2_open_s", "phi1_close_s", "q_close_s", "clk_fall_s", "q_open_s", "sb_close_s", "sb_open_s",
+               "rb_close_s", "ra_open_s", "phi1_open_s", "phi2_close_s")
 
 
 def fit_phases(folder):
-    edges = read_measures(folder / "run.log", PHASE_EDGES)
+    return fit_phases_log(folder / "run.log")
+
+
+def fit_phases_log(path):
+    edges = read_measures(path, PHASE_EDGES)
     rise = edges["clk_rise_s"]
     times = {name[:-2]: edges[name] - rise for name in PHASE_EDGES}
-    order = ("h_close", "h_open", "phi2_open", "phi1_close", "r_close", "clk_fall", "r_open", "phi1_open",
-             "phi2_close")
-    if any(times[later] <= times[earlier] for earlier, later in zip(order, order[1:])):
-        raise MeasurementError(f"clock edges out of order: {times}")
-    return model.Phases(h_close=times["h_close"], h_open=times["h_open"], phi1_close=times["phi1_close"],
-                        r_close=times["r_close"], r_open=times["r_open"], phi2_close=times["phi2_close"])
+    # the chopper's opening edges are checked here and not used by the model
+    if not (times["rb_open"] < times["phi2_open"] < times["phi1_close"]
+            and times["ra_open"] < times["phi1_open"] < times["phi2_close"]):
+        raise MeasurementError(f"chopper edges out of order: {times}")
+    phases = model.Phases(**{name: times[name] for name in model.SEQUENCE + ("q_close",)})
+    phases.check()
+    return phases
 
 
-CDS_MEASURES = ("x_ratio", "hold_ratio", "load_open_f", "load_closed_f", "hold_step", "reset_step",
-                "r_coupling", "side_hold_step", "side_reset_step")
+CDS_MEASURES = ("x_ratio", "sample_ratio", "hold_ratio", "load_one_f", "load_both_f", "sample_a", "sample_b",
+                "held_open", "held_closed", "skew_area", "side_sample", "side_hold")
 
 
 def fit_hold(folder):
@@ -109,19 +115,26 @@ def fit_hold(folder):
 
 def fit_hold_log(path):
     values = read_measures(path, CDS_MEASURES)
-    x_ratio, hold_ratio = values["x_ratio"], values["hold_ratio"]
-    if not 0 < hold_ratio < x_ratio < 1:
-        raise MeasurementError(f"cds ratios out of order: X {x_ratio:.4g}, hold {hold_ratio:.4g}")
+    x_ratio, sample_ratio, hold_ratio = values["x_ratio"], values["sample_ratio"], values["hold_ratio"]
+    if not 0 < hold_ratio < sample_ratio < x_ratio < 1:
+        raise MeasurementError(f"cds ratios out of order: X {x_ratio:.4g}, sample {sample_ratio:.4g}, "
+                               f"hold {hold_ratio:.4g}")
 
-    # closing R adds C_cds in series with X's parasitic, which is C_cds times the X ratio
-    cds = (values["load_closed_f"] - values["load_open_f"]) / x_ratio
+    # closing the second reset adds C_A less C_A in series with X's parasitic, which is C_A times the X ratio
+    cds = (values["load_both_f"] - values["load_one_f"]) / x_ratio
     if cds <= 0:
-        raise MeasurementError("C_cds not positive")
+        raise MeasurementError("series capacitance not positive")
     parasitic = cds * (1 / x_ratio - 1)
-    hold = cds * (1 / hold_ratio - 1) - parasitic
-    return model.Hold(cds=cds, x_parasitic=parasitic, hold=hold,
-                      reset_step=values["reset_step"], hold_step=values["hold_step"],
-                      r_coupling=values["r_coupling"]), values
+    pre_hold = cds / sample_ratio - cds - parasitic
+    hold = cds / hold_ratio - cds - parasitic - 2 * pre_hold
+    if pre_hold <= 0 or hold <= 0:
+        raise MeasurementError(f"pre-hold {pre_hold:.3g} F or held load {hold:.3g} F not positive")
+    crossed = (values["sample_a"] - values["sample_b"]) / 2
+    return model.Hold(cds=cds, x_parasitic=parasitic, pre_hold=pre_hold, hold=hold,
+                      sample_step_a=values["sample_a"], sample_step_b=values["sample_b"],
+                      hold_step=values["held_open"] - crossed,
+                      r_coupling=values["held_closed"] - values["held_open"],
+                      r_skew=values["skew_area"]), values
 
 
 def fit_chopper(folder):
@@ -155,22 +168,27 @@ def figures(parameters, temperature):
                                             parameters["noise_density"], temperature) * 1e9,
         "model_wake_us": model.wake_time(core, hold, phases) * 1e6,
         "model_valid_error_pct": model.valid_error(core, hold) * 100,
-        "hold_factor": hold.factor(core.output_capacitance),
+        "hold_factor": hold.factor,
         "gm_us": core.transconductance * 1e6,
         "c_out_pf": core.output_capacitance * 1e12,
+        "c_own_pf": (core.output_capacitance - hold.window_load) * 1e12,
         "c_s_pf": core.coupling_capacitance * 1e12,
         "cs_corner_khz": core.corner / (2 * np.pi) / 1e3,
         "g_out_us": core.output_conductance * 1e6,
         "output_pole_mhz": core.output_pole / (2 * np.pi) / 1e6,
         "core_fit_error_pct": parameters["fit_error"] * 100,
-        "c_cds_pf": hold.cds * 1e12,
+        "c_series_pf": hold.cds * 1e12,
         "c_x_ff": hold.x_parasitic * 1e15,
+        "c_pre_pf": hold.pre_hold * 1e12,
         "c_ht_pf": hold.hold * 1e12,
-        "x_division": hold.x_division,
-        "window_ns": phases.window * 1e9,
-        "r_duty_pct": phases.r_duty * 100,
-        "r_coupling_mv": hold.r_coupling * 1e3,
-        "reset_step_uv": hold.reset_step * 1e6,
+        "sample_division": hold.sample_division,
+        "window_a_ns": phases.window_a * 1e9,
+        "window_b_ns": phases.window_b * 1e9,
+        "ra_duty_pct": phases.ra_duty * 100,
+        "r_coupling_uv": hold.r_coupling * 1e6,
+        "r_skew_uv_ns": hold.r_skew * 1e15,
+        "sample_step_a_uv": hold.sample_step_a * 1e6,
+        "sample_step_b_uv": hold.sample_step_b * 1e6,
         "hold_step_uv": hold.hold_step * 1e6,
     }
 

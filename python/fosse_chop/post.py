@@ -96,10 +96,13 @@ def noise_figure(folder, vdd, arguments):
     period = 1 / arguments.clock
     folded, baseband = noise.folded_density(
         spectrum["frequency"], spectrum["onoise_spectrum"] ** 2, arguments.at, arguments.clock,
-        period / 2 + arguments.hold)
+        noise.two_path_taps(arguments.window, period))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    sampled = noise.ktc_density(temperature, (arguments.c_window, arguments.c_hold), period)
-    held = folded + sampled
+    sampled = noise.held_ktc_density(temperature, arguments.c_series, arguments.c_x, arguments.c_pre,
+                                     arguments.c_out, arguments.c_held, period)
+    # each path's window reaches its pre-hold divided by C_A / (C_A + C_X + C_p), and the crossed sum halves A - B
+    division = arguments.c_series / (arguments.c_series + arguments.c_x + arguments.c_pre)
+    held = (division / 2) ** 2 * folded + sampled
     return {"noise_nv": np.sqrt(held) / value * 1e9,
             "noise_baseband_share_pct": baseband / folded * 100,
             "noise_ktc_share_pct": sampled / held * 100,
@@ -160,9 +163,8 @@ def main(argv=None):
     noise_command = commands.choices["noise"]
     noise_command.add_argument("--at", type=float, default=1e3)
     noise_command.add_argument("--clock", type=float, default=500e3)
-    noise_command.add_argument("--hold", type=float, required=True)
-    noise_command.add_argument("--c-window", type=float, required=True)
-    noise_command.add_argument("--c-hold", type=float, required=True)
+    for option in ("--window", "--c-series", "--c-x", "--c-pre", "--c-out", "--c-held"):
+        noise_command.add_argument(option, type=float, required=True)
     arguments = parser.parse_args(argv)
 
     handlers = {"channel": channel, "offset": offset, "gain": gain, "wakeup": wakeup,
