@@ -292,15 +292,38 @@ def test_input_noise_of_a_white_spectrum_and_the_samples():
 
 # fit and parsing
 
-def test_fit_recovers_a_known_core():
-    core = model.Core(transconductance=290e-6, output_capacitance=3.1e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
+def known_core(servo_rate=0.0):
+    return model.Core(transconductance=290e-6, output_capacitance=3.1e-12, coupling_capacitance=60e-12,
+                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6, servo_rate=servo_rate)
+
+
+@pytest.mark.parametrize("servo_rate", [0.0, 2e4])
+def test_transfer_fit_recovers_a_known_core(servo_rate):
+    core = known_core(servo_rate)
     frequency = np.logspace(5, np.log10(20e6), 48)
-    factor, output, corner, parasitic = model_bench.fit_transfer(frequency, core.transfer(frequency))
+    factor, linear, constant, parasitic = model_bench.fit_transfer(frequency, core.transfer(frequency))
+    output = 0.8e-6 / 3.1e-12
     assert factor == pytest.approx(290e-6 / 3.1e-12, rel=1e-6)
-    assert corner == pytest.approx(core.corner, rel=1e-6)
-    assert output == pytest.approx(0.8e-6 / 3.1e-12, rel=1e-6)
+    assert linear == pytest.approx(core.corner + output, rel=1e-6)
+    assert constant == pytest.approx(core.corner * output + 290e-6 * servo_rate / 3.1e-12, rel=1e-6)
     assert parasitic == pytest.approx(2 * np.pi * 24e6, rel=1e-6)
+
+
+@pytest.mark.xfail(reason="the 1 to 3 MHz band reads C_o with the servo's term and the parasitic pole in it, "
+                          "and G_m comes out 1.7% low; the fit needs a core with more poles (open)", strict=True)
+def test_core_fit_from_its_sweeps(tmp_path):
+    core = known_core(2e4)
+    frequency = np.logspace(5, np.log10(20e6), 61)
+    for name, values in (("core_transfer.txt", core.transfer(frequency)),
+                         ("core_impedance.txt", 1 / core.admittance(frequency))):
+        rows = "\n".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequency, values))
+        (tmp_path / name).write_text("frequency re im\n" + rows + "\n")
+    found, error = model_bench.fit_core(tmp_path)
+    assert found.output_capacitance == pytest.approx(3.1e-12, rel=2e-3)
+    assert found.transconductance == pytest.approx(290e-6, rel=2e-3)
+    assert found.corner == pytest.approx(core.corner, rel=0.02)
+    assert found.servo_rate == pytest.approx(2e4, rel=0.05)
+    assert error < 0.01
 
 
 def test_cds_fit_from_its_log():

@@ -21,9 +21,11 @@ HARMONICS = 20000
 class Core:
     """Small-signal core with the CDS as its load, one path in reset.
 
-    Current into the output: i = G_m u, with u the input through the C_s
-    high-pass (corner G_m / 2 C_s). Output: C_o dv/dt = i - G_o v, with
-    the output's parasitic pole in series.
+    Current into the output: i = G_m (u - m), with m the pair's memory,
+    dm/dt = w_c (u - m) + w_s v, so that u passes the C_s high-pass (corner
+    w_c = G_m / 2 C_s) and the servo pulls the memory towards the output.
+    Output: C_o dv/dt = i - G_o v, with the output's parasitic pole in
+    series with G_m.
     """
 
     transconductance: float
@@ -31,6 +33,7 @@ class Core:
     coupling_capacitance: float
     output_conductance: float = 0.0
     output_pole: float = np.inf
+    servo_rate: float = 0.0
 
     @property
     def corner(self):
@@ -39,9 +42,15 @@ class Core:
 
     def transfer(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        highpass = s / (s + self.corner)
-        output = 1 / (s * self.output_capacitance + self.output_conductance)
-        return self.transconductance * highpass * output / (1 + s / self.output_pole)
+        load = (s * self.output_capacitance + self.output_conductance) * (s + self.corner)
+        output = s / (load + self.transconductance * self.servo_rate)
+        return self.transconductance * output / (1 + s / self.output_pole)
+
+    def admittance(self, frequency):
+        """Output admittance with the input held, the parasitic pole left out."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return (s * self.output_capacitance + self.output_conductance
+                + self.transconductance * self.servo_rate / (s + self.corner))
 
 
 # edges in the order that the clock generator gives them, from the clock rise; q_close may fall anywhere
@@ -268,7 +277,7 @@ def switched_sample(core, phases, hold, steps):
 
     def generator(level, closed):
         matrix = np.zeros((8, 8))
-        matrix[0, 0], matrix[0, 7] = -core.corner, core.corner * level
+        matrix[0, 0], matrix[0, 2], matrix[0, 7] = -core.corner, core.servo_rate, core.corner * level
         matrix[1, 0], matrix[1, 1] = -pole * core.transconductance, -pole
         matrix[1, 7] = pole * core.transconductance * level
         response = nodal(closed)[:, OUTPUT]

@@ -25,7 +25,10 @@ GAIN_LEVELS = (0.0, 1e-3)
 
 # fit band of the core transfer, over the harmonics that carry the window integral
 FIT_BAND = (100e3, 20e6)
+# the output capacitance is read where the admittance is capacitive, and the split of the output's
+# own pull is fitted below that
 CAPACITIVE_BAND = (1e6, 3e6)
+ADMITTANCE_BAND = (100e3, 3e6)
 # the fit's error is reported up to the 20th harmonic of f_ch
 ERROR_BAND = (100e3, 10e6)
 
@@ -40,16 +43,21 @@ def read_sweep(path):
     return sweep["frequency"], sweep["re"] + 1j * sweep["im"]
 
 
-def fit_transfer(frequency, transfer, band=FIT_BAND):
-    """Gain factor G_m / C_o and the three poles (rad/s) of the core transfer.
-
-    The model is A s / ((s + w_o)(s + w_c)(1 + s / w_p)), so s / H is a cubic
-    in s with real coefficients, fitted by weighted linear least squares.
-    The lowest pole is the output's conductance, the middle one the C_s corner.
-    """
+def inside_band(frequency, band, least=8):
     inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 8:
-        raise MeasurementError("too few points of the core transfer in the fit band")
+    if np.count_nonzero(inside) < least:
+        raise MeasurementError(f"too few points of the core sweep in {band[0]:g} to {band[1]:g} Hz")
+    return inside
+
+
+def fit_transfer(frequency, transfer, band=FIT_BAND):
+    """Gain factor G_m / C_o, the low quadratic s^2 + b_1 s + b_0 and the parasitic pole (rad/s).
+
+    The model is A s / ((s^2 + b_1 s + b_0)(1 + s / w_p)), so s / H is a cubic
+    in s with real coefficients, fitted by weighted linear least squares.
+    The two low roots may be a complex pair, which the servo gives.
+    """
+    inside = inside_band(frequency, band)
     scale = 2 * np.pi * 1e6
     s = 2j * np.pi * frequency[inside] / scale
     target = s / transfer[inside]
@@ -58,26 +66,48 @@ def fit_transfer(frequency, transfer, band=FIT_BAND):
     coefficients = np.linalg.lstsq(np.concatenate([basis.real, basis.imag]),
                                    np.concatenate([weighted.real, weighted.imag]), rcond=None)[0]
     roots = np.roots(coefficients[::-1]) * scale
-    if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)) or np.any(roots.real >= 0):
-        raise MeasurementError(f"core transfer does not fit three real poles: {roots}")
-    output, corner, parasitic = np.sort(-roots.real)
+    if np.any(roots.real >= 0):
+        raise MeasurementError(f"core transfer has a pole in the right half plane: {roots}")
+    roots = roots[np.argsort(np.abs(roots))]
+    if abs(roots[2].imag) > 1e-6 * abs(roots[2].real):
+        raise MeasurementError(f"core transfer's highest pole is not real: {roots}")
+    parasitic = -roots[2].real
+    linear, constant = float(-(roots[0] + roots[1]).real), float((roots[0] * roots[1]).real)
     factor = scale ** 2 / (parasitic * coefficients[3])
-    return factor, output, corner, parasitic
+    return factor, linear, constant, parasitic
 
 
 def fit_core(folder):
+    """Core from its transfer and output admittance.
+
+    The transfer fixes G_m / C_o, the low quadratic and the parasitic pole,
+    and C_o is the admittance's capacitance in its capacitive band. What is
+    left is how the output's own pull splits between G_o and the servo's
+    pull on the pair's memory, which is the G_o whose admittance best
+    matches the measured one below the capacitive band.
+    """
     frequency, transfer = read_sweep(folder / "core_transfer.txt")
-    factor, output, corner, parasitic = fit_transfer(frequency, transfer)
+    factor, linear, constant, parasitic = fit_transfer(frequency, transfer)
     swept, impedance = read_sweep(folder / "core_impedance.txt")
-    inside = (swept >= CAPACITIVE_BAND[0]) & (swept <= CAPACITIVE_BAND[1])
-    if not np.any(inside):
-        raise MeasurementError("no point of the output impedance in its capacitive band")
-    capacitance = float(np.mean((1 / impedance[inside]).imag / (2 * np.pi * swept[inside])))
+    admittance = 1 / impedance
+    capacitive = inside_band(swept, CAPACITIVE_BAND, least=1)
+    capacitance = float(np.mean(admittance[capacitive].imag / (2 * np.pi * swept[capacitive])))
     if capacitance <= 0 or factor <= 0:
         raise MeasurementError("core output capacitance or transconductance not positive")
     transconductance = factor * capacitance
-    core = model.Core(transconductance, capacitance, transconductance / (2 * corner),
-                      output * capacitance, parasitic)
+
+    def core_for(conductance):
+        corner = linear - conductance / capacitance
+        servo = (capacitance * constant - conductance * corner) / transconductance
+        return model.Core(transconductance, capacitance, transconductance / (2 * corner), conductance, parasitic,
+                          servo)
+
+    # the C_s corner must stay positive, so G_o stays below C_o b_1
+    below = inside_band(swept, (ADMITTANCE_BAND[0], CAPACITIVE_BAND[0]), least=4)
+    candidates = capacitance * linear * np.linspace(-1, 1, 2001)[:-1]
+    errors = [np.max(np.abs(core_for(value).admittance(swept[below]) / admittance[below] - 1))
+              for value in candidates]
+    core = core_for(candidates[int(np.argmin(errors))])
     inside = (frequency >= ERROR_BAND[0]) & (frequency <= ERROR_BAND[1])
     error = float(np.max(np.abs(core.transfer(frequency[inside]) / transfer[inside] - 1)))
     return core, error
@@ -176,6 +206,7 @@ def figures(parameters, temperature):
         "cs_corner_khz": core.corner / (2 * np.pi) / 1e3,
         "g_out_us": core.output_conductance * 1e6,
         "output_pole_mhz": core.output_pole / (2 * np.pi) / 1e6,
+        "servo_rate_krad_s": core.servo_rate / 1e3,
         "core_fit_error_pct": parameters["fit_error"] * 100,
         "c_series_pf": hold.cds * 1e12,
         "c_x_ff": hold.x_parasitic * 1e15,
