@@ -16,8 +16,8 @@ xtailb3 sb2 vbn vss vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.2
 
 * split-source capacitor
 * halves cross-connected so that each source carries one bottom plate
-xcsa sa sb cap_cmim w=148.35u l=148.35u ; 33 pf, with xcsb 66 pf, sets the window gain with c_l
-xcsb sb sa cap_cmim w=148.35u l=148.35u ; matches xcsa
+xcsa sa sb cap_cmim w=181.7u l=181.7u ; 49.5 pf, with xcsb 99 pf, corner of the pair well below f_ch for the window gain
+xcsb sb sa cap_cmim w=181.7u l=181.7u ; matches xcsa
 
 * pmos sources
 xsrca fp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8x the bias diode, 20 ua

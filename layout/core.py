@@ -121,11 +121,11 @@ EXTERNAL = {"aop", "aon", "gp", "gn", "kp", "kn"}
 DEGENERATION = {"S": "sp", "T": "sn"}
 
 # mim units as (top plate, bottom plate, side)
-CS_SIDE = 66.34
+CS_SIDE = 64.24
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
         "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
         "G": ("gp", "gn", 9.2), "H": ("gn", "gp", 9.2)}
-CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "PN", "GH"]
+CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "BA", "AB", "BA", "PN", "GH"]
 
 
 def mos(kind, w, l, x, y, nets):
