@@ -7,10 +7,10 @@ xcan aon xan cap_cmim w=31.6u l=31.6u $ matches xcap
 xcbn aon xbn cap_cmim w=31.6u l=31.6u $ matches xcap
 
 * pre-holds
-xcpap pap vss cap_cmim w=28.3u l=28.3u $ 1.2p, hold factor near 0.1 against the 0.2p next stage
-xcpbp pbp vss cap_cmim w=28.3u l=28.3u $ matches xcpap
-xcpan pan vss cap_cmim w=28.3u l=28.3u $ matches xcpap
-xcpbn pbn vss cap_cmim w=28.3u l=28.3u $ matches xcpap
+xcpap pap vss cap_cmim w=30.6u l=30.6u $ 1.4p, hold factor under 0.1 against the next stage and the switches
+xcpbp pbp vss cap_cmim w=30.6u l=30.6u $ matches xcpap
+xcpan pan vss cap_cmim w=30.6u l=30.6u $ matches xcpap
+xcpbn pbn vss cap_cmim w=30.6u l=30.6u $ matches xcpap
 
 * resets of the series capacitors
 xnrap xap ra vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ settles 2p well within the gap to the window
