@@ -54,7 +54,7 @@ xwire_h_b h_b 0 cparasitic c=30f
 
 .save v(clk) v(pd) v(phi1) v(phi2) v(ra) v(rb) v(sa) v(sb) v(q) v(h) v(cds_hold) v(lpf_bypass) v(valid) i(vdd_clockgen)
 * the default charge tolerance stops the run with a timestep failure at the reset swap
-.option chgtol=1e-16 abstol=1e-13
+
 .tran 20n 22.5u
 
 * the clock rise at 21 us, after valid

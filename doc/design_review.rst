@@ -5,7 +5,9 @@ The plan of the channel was reviewed before any circuit was drawn. Reviewers wor
 through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and the
 CPU time of the longest run) and reported faults with a failing case. A second reading of the plan
 added cases R1 to R4, and a review of the first landed channel, read against its run records, added
-R5 to R11. The table keeps each finding, the fix that the design carries or the reason that it is
+R5 to R11. A review of the drawn and modelled channel, with its sign-off records, six schematic
+transients and a behavioural comparison of one and two CDS paths, added R12 to R20 and changed the
+CDS to two paths. The table keeps each finding, the fix that the design carries or the reason that it is
 still open, and the bench or run that covers it.
 
 .. list-table::
@@ -170,4 +172,72 @@ still open, and the bench or run that covers it.
      - correction
      - The design notes now say that an m group has the sigma of its whole area.
      - none
+   * - R12
+     - The servo's lead resistor and C_f form a doublet of R2 2C_f = 29 us. The bypass shorted only
+       R1, so C_f left the bypass off its settled value and carried the error for tens of us (wake-up
+       25.98 us after a -5 mV read).
+     - serious
+     - The bypass switches go from aop and aon to kp and kn, which shorts R1 and R2 together, and a
+       minimum switch shorts the servo's degeneration during the bypass, so C_f is charged with the
+       pair's whole transconductance. The input stays live.
+     - ``wakeup`` after a -5 mV read; ``wakeup_mismatch``; ``dc_loop`` in both modes
+   * - R13
+     - The amplifier integrates on its load, so a single-path CDS reads every slope of aop - aon,
+       the servo's correction included, as signal.
+     - serious
+     - Two series capacitors a side read in alternate phases, each sampled onto a matched pre-hold,
+       and both pre-holds are transferred together with path B crossed, so the phi1 increment is
+       subtracted from the phi2 increment and a constant slope cancels.
+     - ``cds_slope_rejection`` (``block_cds``, a constant output current with no chopped input);
+       ``offset`` and ``tone`` over mismatch
+   * - R14
+     - R loaded the outputs in phi1 only, so every change of amplitude moved the period mean into
+       the servo's tail.
+     - serious
+     - One series capacitor is in reset at every moment. At each clock edge the reading path is
+       sampled, the other path's reset closes, then the reading path's reset opens, then the chopper
+       moves, at the same delays after both edges.
+     - ``step_settling`` (-5 to +5 mV while awake); ``channel`` prints the phase gaps
+   * - R15
+     - The servo's 2 uS could not hold the load's mismatch current, about 0.26 uA sigma, so
+       mean(aop - aon) reached 0.38 V at 3 sigma and the CMFB lost control.
+     - serious
+     - The input tails are three 5.3/2 um devices in series, nine times the old area, and the servo
+       has one shared tail with 104 kohm a side, about 3.5 uS. A static core bench over 30 samples
+       at typ gave 46 mV at most, against 672 mV before (schematic).
+     - ``servo_range`` and ``cmfb_hold`` over the 30 samples at typ
+   * - R16
+     - The hold factor a was 0.27, not the 0.1 that the plan asked.
+     - serious
+     - No hold capacitor. Each output takes two 1.4 pF pre-holds against its own load, about 0.32 pF
+       with the next stage and the switches, so a is about 0.1.
+     - ``wakeup``; ``valid_settled``; the model bench prints a
+   * - R17
+     - The whole sign-off run took 220 to 461 CPU-minutes because every level was read 40 us after its
+       release.
+     - serious
+     - Each level is read from the release or from a step while awake, in records of at most 54 us.
+     - CPU time of the clean-clone CI run, in the README
+   * - R18
+     - Each MIM instance draws its own mismatch, so a ratio error between the paths enters the
+       mismatch run.
+     - note
+     - None needed. It is small beside the switches' charge.
+     - ``offset`` and ``tone`` over mismatch
+   * - R19
+     - Symmetric nets of the drawn core carried extracted capacitances up to 49 fF apart.
+     - minor
+     - Pair halves swap channel ends row by row and the tracks of a pair start together. aop and aon
+       are now within 1%, but sa and sb, kp and kn, and gp and gn are not.
+     - the capacitance of each pair in the core's extraction (``doc/layout.rst``); listed in
+       ``signoff/pending``
+   * - R20
+     - An ideal-switch prototype showed that zero input during the bypass leaves the C_s high-pass at
+       rest (first update 78%), and that taking one path straight from its X node weights the paths
+       unequally.
+     - serious
+     - The input stays live during the bypass, and both paths go through matched pre-holds and one
+       summed transfer. C_s is 99 pF so that the gain stays near 35 dB at typ with the pre-holds'
+       division.
+     - ``gain`` and ``function_corners`` at slow_hot; ``wakeup``; ``step_settling``
 
