@@ -256,3 +256,69 @@ Later reads made the sign-off run 461 CPU-minutes long
    of wall time on 8 cores. KLU in place of the default solver took 11% off each long transient
    with the same record to 15 nV (offset bench, typ, two samples), and is kept in the long decks
    but not in the noise bench, where it breaks .noise.
+
+Two-path CDS
+------------
+
+The two-path CDS of design review R12 to R20 was built and run at typ, but it is not in the
+channel yet, because the whole channel clipped at full scale and its transients were neither
+robust nor short enough in CPU time. The netlists, benches and model described here were
+committed and then withdrawn from the tree, so the channel, its benches and every figure in the
+datasheet are those of the single-path CDS. Each figure below names its run.
+
+Two series capacitors a side and charge-sharing pre-holds
+   Path A (1.5 pF from aop) was reset in phi1 and read in phi2, path B the other way round. Each
+   path was sampled onto a 1.4 pF pre-hold at the end of its reading, both pre-holds were reset to
+   vcm during phi1, and one transfer a period shared path A's pre-hold and the crossed path B's
+   pre-hold with each output, which carried no hold capacitor. The CDS bench drove aop and aon
+   from a source through 10 Mohm of rhigh, 20 nA a side with no chopped input, with the phases
+   from kit buffers in the planned order. One path alone read 5.12 mV and the held output moved
+   0.03 mV, 0.60% of it (block bench, typ, schematic). With the core, chopper and bias and ideal
+   phase sources, a +1 mV wake-up was within 1% about 14 us after the release, a -5 mV step while
+   awake was at 99.5 to 99.8% of its new level after three transfers, and 300 nA of offset current
+   forced into aop and aon moved the held output by 20 uV (0.4 uV at the input) once the servo
+   had four times its present DC transconductance (scratch runs with ideal phase sources, typ,
+   schematic core).
+
+The pre-holds' division made the amplifier swing 2.7 times further
+   A charge share onto a pre-hold at vcm divides the reading by C_X,eff / (C_X,eff + C_p), about
+   0.37 here, and the hold factor a = C_ht / (2 C_p + C_ht) below 0.1 needs C_p of at least
+   1.45 pF against the 0.32 pF that each output carries with the next stage and the switches. The
+   gain therefore had to come from a larger step at aop, 2.7 times the held step where the single
+   path needed 1.07 times. At 35.2 dB the -5 and +5 mV reads drove aop and aon down to 0.19 to
+   0.23 V, their common mode 65 mV below vcm, and the +5 mV read moved between 285.6 and 291.3 mV
+   from period to period (channel bench with the 1 ohm shunt, typ, extracted core with C_s raised
+   to 99 pF). Pre-holds
+   that track X through the reading divide by C_A / (C_A + C_p) instead, but with C_A = C_B =
+   1.5 pF the step at aop shrinks only by a quarter for the same gain. A design that keeps the
+   full-scale step inside the folded cascode's swing with a below 0.1 needs series capacitors of
+   about 4 pF, and then about twice the input pair's transconductance and C_s to keep 35 dB
+   (estimate from the charge shares, not simulated).
+
+The clock generators stopped ngspice at the first reset swap after the release
+   Two clock generators were built for the new lines (ra, rb, sa, sb, q and h with their
+   complements). One ordered each edge through a latch on a multiplexer and an edge detector, the
+   other from two delayed copies of the gated clock, each an rhigh and MIM delay with a buffer,
+   with 38 kit cells each. Both stopped with "timestep too small" about 28 ns after the first
+   clock fall after the release, where a delayed copy crossed the threshold of its sense stage or buffer, in the
+   clock generator's own bench and in the channel benches. Without the sequencer, or with the
+   sequencer clocked from a separate clean source, the same bench ran to its end. Clocking the
+   sequencer from the gated clock moved the stop to 9 us, and chgtol = 1e-13 then let the clock
+   generator's bench run at typ (sample pulses 11.9 and 11.0 ns, h 14.0 ns, non-overlap 2.55 and
+   2.54 ns, reset swaps 2 ns apart between the edges). The channel benches still stopped at 11 to
+   21 us with chgtol = 1e-13 alone or with abstol = 1e-11 or vntol = 1e-5. They ran to their end
+   with trtol = 1 and the first clock generator (822 s of CPU for 54 us), or with a 1 ohm shunt in
+   place of the 1 mohm one and the second, and the clock generator's bench with a 0.3 ns step
+   limit (180 s for 9 us). The gain bench that ran (+1 mV from the release, then 0 V) gave 35.2 dB, and
+   its +1 mV level alternated by 0.2 mV from period to period, over the 0.12 mV bound (gain bench,
+   typ, extracted core, 222 s of CPU on a loaded machine for 54 us).
+
+Servo and core for the two-path load
+   With the bypass switches moved to kp and kn, so that they short R1 and R2 together, a minimum
+   switch across the degeneration during the bypass, one shared 2 uA tail with 104 kohm a side,
+   and the input tails as three 5.3/2 um devices in series (nine times the old area), the largest
+   mean of aop - aon over 30 samples at typ fell from 672 to 46 mV (static core bench at its
+   operating point, schematic). The CMFB loop kept 63.8 deg, the servo 60.9 deg with its low-pass
+   and 48.6 deg bypassed, and the servo's loop gain at 1 kHz 27.8 dB, each at its worst corner
+   (loop benches, schematic core, with the two-path load). These sizes were made for the two-path
+   load without C_L and have not been run with the single-path CDS.

@@ -5,9 +5,10 @@ The plan of the channel was reviewed before any circuit was drawn. Reviewers wor
 through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and the
 CPU time of the longest run) and reported faults with a failing case. A second reading of the plan
 added cases R1 to R4, and a review of the first landed channel, read against its run records, added
-R5 to R11. A review of the drawn and modelled channel, with its sign-off records, six schematic
-transients and a behavioural comparison of one and two CDS paths, added R12 to R20 and changed the
-CDS to two paths. The table keeps each finding, the fix that the design carries or the reason that it is
+R5 to R11. A review of the drawn and modelled channel, read against its sign-off records, six
+schematic transients and a behavioural comparison of one and two CDS paths, added R12 to R20. Their
+fixes change the CDS to two paths, which has been built and run at typ but is not yet in the
+channel (design notes, Two-path CDS). The table keeps each finding, the fix that the design carries or the reason that it is
 still open, and the bench or run that covers it.
 
 .. list-table::
@@ -173,71 +174,65 @@ still open, and the bench or run that covers it.
      - The design notes now say that an m group has the sigma of its whole area.
      - none
    * - R12
-     - The servo's lead resistor and C_f form a doublet of R2 2C_f = 29 us. The bypass shorted only
-       R1, so C_f left the bypass off its settled value and carried the error for tens of us (wake-up
-       25.98 us after a -5 mV read).
+     - The servo's lead resistor and C_f form a doublet of R2 2C_f = 29 us, and the bypass shorts
+       only R1, so C_f leaves the bypass off its settled value (wake-up 25.98 us after a -5 mV read).
      - serious
-     - The bypass switches go from aop and aon to kp and kn, which shorts R1 and R2 together, and a
-       minimum switch shorts the servo's degeneration during the bypass, so C_f is charged with the
-       pair's whole transconductance. The input stays live.
-     - ``wakeup`` after a -5 mV read; ``wakeup_mismatch``; ``dc_loop`` in both modes
+     - Open. Bypass switches to kp and kn, which short R1 and R2 together, and a switch across the
+       degeneration during the bypass were built for the two-path load and met the loop rows
+       there. They have not been run with the single-path CDS.
+     - ``wakeup``; ``dc_loop`` in both modes; listed in ``signoff/pending``
    * - R13
      - The amplifier integrates on its load, so a single-path CDS reads every slope of aop - aon,
        the servo's correction included, as signal.
      - serious
-     - Two series capacitors a side read in alternate phases, each sampled onto a matched pre-hold,
-       and both pre-holds are transferred together with path B crossed, so the phi1 increment is
-       subtracted from the phi2 increment and a constant slope cancels.
-     - ``cds_slope_rejection`` (``block_cds``, a constant output current with no chopped input);
-       ``offset`` and ``tone`` over mismatch
+     - Open. A two-path CDS read a constant output current at 0.6% of what one path reads (CDS
+       bench, typ), but in the whole channel it clipped at full scale (R20).
+     - ``offset`` and ``tone`` over mismatch; listed in ``signoff/pending``
    * - R14
-     - R loaded the outputs in phi1 only, so every change of amplitude moved the period mean into
+     - R loads the outputs in phi1 only, so every change of amplitude moves the period mean into
        the servo's tail.
      - serious
-     - One series capacitor is in reset at every moment. At each clock edge the reading path is
-       sampled, the other path's reset closes, then the reading path's reset opens, then the chopper
-       moves, at the same delays after both edges.
-     - ``step_settling`` (-5 to +5 mV while awake); ``channel`` prints the phase gaps
+     - Open, with R13. The two-path clock generators kept one series capacitor in reset at every
+       moment and swapped the resets at the same delay after both clock edges, within 2 ns.
+     - listed in ``signoff/pending``
    * - R15
-     - The servo's 2 uS could not hold the load's mismatch current, about 0.26 uA sigma, so
-       mean(aop - aon) reached 0.38 V at 3 sigma and the CMFB lost control.
+     - The servo's 2 uS cannot hold the load's mismatch current, about 0.26 uA sigma, so
+       mean(aop - aon) reaches 0.38 V at 3 sigma and the CMFB loses control.
      - serious
-     - The input tails are three 5.3/2 um devices in series, nine times the old area, and the servo
-       has one shared tail with 104 kohm a side, about 3.5 uS. A static core bench over 30 samples
-       at typ gave 46 mV at most, against 672 mV before (schematic).
-     - ``servo_range`` and ``cmfb_hold`` over the 30 samples at typ
+     - Open. Input tails of nine times the area and a servo with one shared tail brought the
+       largest mean of aop - aon over 30 samples at typ from 672 to 46 mV in a static core bench,
+       for the two-path load only.
+     - listed in ``signoff/pending``
    * - R16
-     - The hold factor a was 0.27, not the 0.1 that the plan asked.
+     - The hold factor is 0.27, not the 0.1 that the plan asked.
      - serious
-     - No hold capacitor. Each output takes two 1.4 pF pre-holds against its own load, about 0.32 pF
-       with the next stage and the switches, so a is about 0.1.
-     - ``wakeup``; ``valid_settled``; the model bench prints a
+     - Open. With two paths, a below 0.1 needs pre-holds of at least 1.45 pF, whose charge share
+       divides the reading by about 0.37 (R20).
+     - ``wakeup``; listed in ``signoff/pending``
    * - R17
-     - The whole sign-off run took 220 to 461 CPU-minutes because every level was read 40 us after its
-       release.
+     - The whole sign-off run takes 220 to 461 CPU-minutes because every level is read 40 us after
+       its release.
      - serious
-     - Each level is read from the release or from a step while awake, in records of at most 54 us.
-     - CPU time of the clean-clone CI run, in the README
+     - Open. Short records need a held output that settles within a few periods (R12 to R14).
+     - CPU time of the clean-clone CI run; ``cpu-per-run`` in ``signoff/pending``
    * - R18
-     - Each MIM instance draws its own mismatch, so a ratio error between the paths enters the
+     - Each MIM instance draws its own mismatch, so a ratio error between two paths enters the
        mismatch run.
      - note
-     - None needed. It is small beside the switches' charge.
-     - ``offset`` and ``tone`` over mismatch
+     - None needed.
+     - none
    * - R19
-     - Symmetric nets of the drawn core carried extracted capacitances up to 49 fF apart.
+     - Symmetric nets of the drawn core carry extracted capacitances up to 49 fF apart.
      - minor
-     - Pair halves swap channel ends row by row and the tracks of a pair start together. aop and aon
-       are now within 1%, but sa and sb, kp and kn, and gp and gn are not.
-     - the capacitance of each pair in the core's extraction (``doc/layout.rst``); listed in
-       ``signoff/pending``
+     - Open. Routing the halves of each pair from opposite channel ends, row by row, brought aop and
+       aon within 1% on the two-path core, but not sa and sb, kp and kn, or gp and gn.
+     - listed in ``signoff/pending``
    * - R20
-     - An ideal-switch prototype showed that zero input during the bypass leaves the C_s high-pass at
-       rest (first update 78%), and that taking one path straight from its X node weights the paths
-       unequally.
+     - Zero input during the bypass leaves the C_s high-pass at rest, and two paths need matched
+       pre-holds with one summed transfer, which divide the reading.
      - serious
-     - The input stays live during the bypass, and both paths go through matched pre-holds and one
-       summed transfer. C_s is 99 pF so that the gain stays near 35 dB at typ with the pre-holds'
-       division.
-     - ``gain`` and ``function_corners`` at slow_hot; ``wakeup``; ``step_settling``
+     - Open. With 1.4 pF charge-sharing pre-holds the amplifier had to step 2.7 times the held step
+       at aop, and the -5 and +5 mV reads drove aop and aon down to 0.19 V at typ. Series
+       capacitors of about 4 pF with more input transconductance and C_s are the next sizing.
+     - ``function_typ`` and ``function_corners`` once the two paths are in the channel
 

@@ -11,29 +11,23 @@ Gain
 
 The chopped input reaches the pair as a square wave whose levels change when each chopper phase
 closes, because the gates hold the old level through the non-overlap gap. The pair's current is the
-input through the C_s high-pass, with its corner at G_m / 2 C_s, and the servo pulls the pair's
-memory towards the output. The current is integrated on the output behind the output's parasitic
-pole, less the output conductance G_o.
+input through the C_s high-pass, with its corner at G_m / 2 C_s, and it is integrated on the output
+capacitance C_o, less the output conductance G_o, behind the output's parasitic pole. The CDS
+sample is the change of aop - aon from R opening to the next H opening, divided onto X by
+C_cds / (C_cds + C_X). In steady state the held output leaves no error at H, so the hold factor
+does not enter the gain.
 
-Each side of the CDS has two series capacitors. Path A (C_A) is reset to vcm by ra in phi1 and reads
-in phi2, and path B (C_B) is reset by rb in phi2 and reads in phi1, so the output always sees one
-series capacitor in reset. At the end of its reading each path is shared onto its pre-hold C_p by a
-short sample pulse, and at the clock rise h joins both pre-holds to the held outputs with path B
-crossed. The held output is (A - B) / 2 in steady state, where A and B are the differential
-pre-hold samples, and every h pulse leaves a = C_ht / (2 C_p + C_ht) of the old error.
-
-The model takes the periodic steady state of the piecewise-linear system over one period. Its state
-is the pair's memory, the current behind the output pole, and the voltages of aop, of the X node of
-each path and of each pre-hold, all of one side. Between edges the free nodes follow their nodal
-capacitance matrix, and when a switch closes each joined group keeps its charge while a reset node
-goes to vcm. The output's load therefore changes at every edge, and a sample moves aop as well as X,
-because aop floats on the core's own capacitance and the other path's C_B. The pre-holds are read
-when h closes. A constant slope of aop - aon leaves A - B only through the difference of the two
-windows, while the chopped signal adds in A - B.
-
-``model_unswitched_gain_db`` is the same transfer with the load parked at one path in reset and ideal
-shares of C_A / (C_A + C_X + C_p), taken as the sum over the harmonics of f_ch of the core's
-transfer times the input's Fourier coefficients.
+R loads the output with C_cds while it is closed, and when it closes it returns X to vcm and pulls
+the output by C_cds X over the closed load. The charge is conserved, but the output's level in the
+window moves, and G_o (mostly the servo's lead path, which passes R2 / (R1 + R2) of aop at f_ch)
+turns that into about 0.2 dB less gain. The model therefore takes the periodic steady state of the
+piecewise-linear system over one period, with matrix exponentials for each stretch between edges,
+and reads X when H opens. With R parked open the same model reduces to the sum over the harmonics
+of f_ch of the core's transfer times the input's Fourier coefficients, which the bench prints as
+``model_unswitched_gain_db``. A transient of the core and CDS with the chopped drive at typ, eight
+periods long and run once outside the bench, gave 35.59 dB with R parked open and 35.35 dB with R
+switching, against 35.66 and 35.48 dB from the model. Its windows still moved by about 0.01 dB a
+period at the end.
 
 Other figures
 -------------
@@ -45,25 +39,23 @@ Other figures
    * - Figure
      - Model
    * - Offset
-     - The difference of the two paths' pre-hold levels halved, the held output's own step at h,
-       the ra level's coupling over the part of the period that ra is closed, and the chopper's
-       disturbance at each transition taken through the switched model. A constant drift of
-       aop - aon leaves its slope times the difference of the windows, and a drift that decays
-       with time constant tau leaves about (T/2) / tau of its single-window step.
+     - Differential charge steps of R on X and of H on the held outputs, the R line's coupling onto
+       the held outputs while R is closed, and the chopper's differential disturbance at each
+       transition taken through the same path as the signal. A constant at the output cancels in
+       1 - z^-1, and a drift leaves its slope times the window.
    * - Tone at f_ch
-     - Fundamental of the ra lines' coupling onto the held outputs: the level while ra is closed
-       and the spike that the skew between ra and ra_b leaves at each of its edges.
+     - Fundamental of the R line's coupling step over the part of the period that R is closed.
    * - Noise at 1 kHz
-     - The .noise spectrum of aop - aon with one path in reset, folded by
-       ``noise.folded_density`` through the four taps of A - B and the sampling, multiplied by
-       (C_A / (C_A + C_X + C_p) / 2)^2, plus the kT/C of each series capacitor's reset, of the
-       pre-hold reset, of the sample and of the transfer (``noise.held_ktc_density``).
+     - The .noise spectrum of aop - aon in the window, folded by ``noise.folded_density`` through the
+       window and the sampling, divided onto X, plus the kT/C of the reset sample (C_cds in series
+       with C_o) and of the hold sample.
    * - Wake-up
-     - Two synchroniser clocks, N_B bypass clocks and the first period in which both paths read a
-       full window, then one period for each h pulse until the error is within 1%.
+     - Two synchroniser clocks, N_B bypass clocks and the first full window, then one period for each
+       H pulse until the error is within 1%, with the hold factor a = C_ht / (C_cds C_o / (C_cds +
+       C_o) + C_ht) left after each pulse.
 
 The model leaves out the servo's re-centring after its bypass, the amplifier's slewing and output
-swing, the mismatch of the core, and clock coupling other than that of the ra lines onto the held
+swing, the mismatch of the core, and clock coupling other than that of the R line onto the held
 outputs.
 
 Fit
@@ -77,54 +69,109 @@ Fit
      - Circuit
      - Parameters
    * - ``benches/model/core.sp``
-     - bias and core, driven through 500 ohm, CDS parked as in phi1 (path A in reset)
-     - G_m / C_o, the low quadratic and the parasitic pole from the transfer (100 kHz to 20 MHz),
-       C_o from the output admittance (1 to 3 MHz), and the split of the output's own pull
-       between G_o and the servo from the admittance below 1 MHz
+     - bias and core, driven through 500 ohm, CDS parked in its window
+     - G_m / C_o and the three poles from the transfer (100 kHz to 20 MHz), C_o from the output
+       impedance (1 to 3 MHz)
    * - ``benches/model/clock.sp``
      - clockgen with its next stages, the sequencer's outputs from kit buffers
-     - edge times of sa, h, ra, rb, q, sb, phi1 and phi2 in one period
+     - edge times of H, phi1, phi2 and R in one period
    * - ``benches/model/cds.sp``
-     - CDS on a stand-in amplifier output through rhigh, every line from kit drivers
-     - C_A, C_X, C_p and C_ht from four AC states at 10 kHz, the pre-hold levels, the held
-       output's step and the ra coupling from a transient with no signal
+     - CDS on a stand-in amplifier output through rhigh, R and H from kit drivers
+     - C_cds, C_X and C_ht from three AC states at 10 kHz, charge steps of R and H, R line coupling
    * - ``benches/model/chopper.sp``
      - chopper on the shunt inputs into bias and core
      - area of each input's disturbance after one transition
    * - ``benches/model/noise.sp``
-     - static copy of the channel in phi1
+     - static copy of the channel in the window, as the noise bench
      - output noise spectrum of aop - aon, 10 Hz to 100 MHz
 
 The transfer s / H is a cubic in s with real coefficients, so it is fitted by weighted linear
-least squares. Its highest root is the parasitic pole, and the two low roots may be a complex pair.
+least squares. The lowest root is the output conductance and the middle one the C_s corner.
 
 Results
 -------
 
-The CDS deck was run once at typ on the schematic, outside signoff, with the header of
-``signoff sim signoff/fosse_chop.toml model --corner typ --schematic``.
+Each column is one run of the model bench (``signoff sim signoff/fosse_chop.toml model``) on the
+extracted core, with the other blocks as schematics, and each level read about 40 us after its
+release (typ alone, the other three corners together, six runs at a time on eight cores). The
+clean-clone sign-off run gives the same figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 36 16 16 16 16
 
    * - Figure
-     - typ, schematic
-   * - C_A, C_X
-     - 1.50 pF, 64 fF
-   * - C_p, C_ht
-     - 1.28 pF, 0.32 pF
-   * - hold factor a
-     - 0.112
-   * - pre-hold levels of path A and B
-     - below 1 pV each
-   * - held output step, ra level, ra skew area
-     - -20.6 uV, -0.43 uV, 0.22 uV us
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - model gain
+     - 35.48 dB
+     - 35.66 dB
+     - 33.86 dB
+     - 34.81 dB
+   * - model gain with R parked open
+     - 35.66 dB
+     - 35.77 dB
+     - 34.04 dB
+     - 35.11 dB
+   * - transistor gain, settled
+     - 35.35 dB
+     - 35.47 dB
+     - 33.65 dB
+     - 34.66 dB
+   * - gain error, model against transistors
+     - 0.13 dB
+     - 0.19 dB
+     - 0.20 dB
+     - 0.15 dB
+   * - model offset, nominal devices
+     - -4.55 uV
+     - -4.04 uV
+     - -4.94 uV
+     - -5.35 uV
+   * - model tone at f_ch
+     - 4.17 uV
+     - 3.73 uV
+     - 4.57 uV
+     - 4.91 uV
+   * - model noise at 1 kHz
+     - 23.6 nV/rtHz
+     - 20.4 nV/rtHz
+     - 26.5 nV/rtHz
+     - 29.9 nV/rtHz
+   * - model wake-up
+     - 15.98 us
+     - 15.98 us
+     - 15.98 us
+     - 15.98 us
+   * - G_m, C_o
+     - 295 uS, 3.10 pF
+     - 321 uS, 3.37 pF
+     - 222 uS, 3.38 pF
+     - 249 uS, 2.82 pF
+   * - C_s corner, G_o
+     - 389 kHz, 0.79 uS
+     - 399 kHz, 0.49 uS
+     - 273 kHz, 0.71 uS
+     - 354 kHz, 1.29 uS
+   * - C_cds, C_X, C_ht, hold factor
+     - 4.50 pF, 80 fF, 0.68 pF, 0.269
+     - 4.94 pF, 82 fF, 0.73 pF, 0.266
+     - 4.95 pF, 83 fF, 0.73 pF, 0.266
+     - 4.05 pF, 76 fF, 0.62 pF, 0.272
+   * - ngspice CPU of the bench
+     - 509 s
+     - 516 s
+     - 522 s
+     - 520 s
 
-The core of branch wt-servo (C_L removed, servo bypass across R1 and R2), run in the same way, does
-not fit the model's core: the transfer fit leaves a 27% error at 100 kHz and 16% at 400 kHz.
-The model bench has not been run, because the clock generator with the two-path lines is not yet
-in the tree.
+The CPU times were taken with other runs on the machine, and the 100 us channel transient takes
+most of each. With the earlier 58 us record every transistor gain was refused, because its 0 V
+level still moved 0.18 to 0.34 mV over the averaged periods.
+
+The model's wake-up of 15.98 us leaves out the servo's re-centring after its bypass. The wakeup
+bench gives 25.98 us at typ and slow_hot on the extracted core, and the difference is that tail.
 
 Model bench
 -----------
@@ -141,5 +188,5 @@ unreadable output ends the bench with exit status 1.
 ``make model`` runs the bench at the four corners and then prints, from the fits that it left, the
 model's figures by corner, the held output over -5 to +5 mV in 0.5 mV steps, the offset and tone
 over 1,000 draws (seed 1) of the switch charges, and the wake-up and the error at valid against N_B
-and N_V. Each pre-hold's level and each held output's step is drawn per side with a relative sigma
-of the kit's V_T sigma of its NMOS (3.9 mV um over the square root of W L) over a 0.25 V overdrive.
+and N_V. Each charge step is drawn per side with a relative sigma of the kit's V_T sigma of its
+NMOS (3.9 mV um over the square root of W L) over a 0.25 V overdrive.

@@ -55,15 +55,16 @@ datasheet is `doc/datasheet.rst`.
 | sequencer routing and DRC violations | 0 | 0 | | | flow |
 | offset, tone, wake-up, valid error and gain over mismatch (project rows) | as above | no figure | | no sample settles | offset |
 
-The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers
-74,363 um2 and passes `signoff/core.toml` with SIGNOFF PASS. The four planted faults are caught:
-the chopper's crossed gate phase by function_typ (-10.7 dB), a narrow bias reference diode by the
-supply current (213 uA), the sequencer's bypass decoded one count late by the logic bench, and C_s
-halves drawn the same way round by LVS. The records behind the missing figures are described in
-`doc/design_notes.rst`, and every row without a figure or below its limit stands in
-`signoff/pending`. The CI run took 461 CPU-minutes (27,646 s user) and 66 minutes of wall time on 8
-cores, three times the aim of about 150. The 50 offset samples take about 200 of them, and the
-later reads made the other channel transients up to 70% longer.
+The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers 74,363 um2
+and passes `signoff/core.toml` with SIGNOFF PASS. The four planted faults are caught: the chopper's
+crossed gate phase by function_typ (-10.7 dB), a narrow bias reference diode by the supply current
+(213 uA), the sequencer's bypass decoded one count late by the logic bench, and C_s halves drawn the
+same way round by LVS. The two-path CDS that design review R12 to R20 asks for has been built and
+run at typ but is not in the channel yet (design notes, Two-path CDS). The records behind the
+missing figures are described in `doc/design_notes.rst`, and every row without a figure or below its
+limit stands in `signoff/pending`. The CI run took 461 CPU-minutes (27,646 s user) and 66 minutes of
+wall time on 8 cores, three times the aim of about 150. The 50 offset samples take about 200 of
+them, and the later reads made the other channel transients up to 70% longer.
 
 ## Use
 
