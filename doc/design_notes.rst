@@ -313,6 +313,52 @@ The clock generators stopped ngspice at the first reset swap after the release
    its +1 mV level alternated by 0.2 mV from period to period, over the 0.12 mV bound (gain bench,
    typ, extracted core, 222 s of CPU on a loaded machine for 54 us).
 
+The common mode of aop and aon sagged with the chopped swing
+   With the two-path load the CMFB's weak-inversion sense pairs see the whole sawtooth of aop and
+   aon, and their steering is far from linear at a few hundred mV. The common mode then fell below
+   vcm in proportion to the swing, and the servo and CDS could not correct it. With ideal phase
+   sources, the core with C_s of 99 pF and the two-path servo, and 1.5 pF series capacitors:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pre-hold, series capacitor
+        - Input
+        - Held output at typ
+        - Lowest aop or aon, typ and slow_cold
+        - Common mode against vcm, typ and slow_cold
+      * - 1.4 pF, 1.5 pF
+        - 0 V
+        - 0
+        - 0.59 and 0.50 V
+        - -2.6 and -40 mV
+      * - 1.4 pF, 1.5 pF
+        - +1 mV
+        - 53.8 mV
+        - 0.54 and 0.40 V
+        - -4.1 and -64 mV
+      * - 1.4 pF, 1.5 pF
+        - +-5 mV
+        - 265 mV
+        - 0.18 and 0.065 V
+        - -75 and -207 mV
+      * - 0.6 pF, 1.5 pF
+        - +-5 mV
+        - 437 mV
+        - 0.17 and 0.06 V
+        - -82 and -211 mV
+      * - 0.6 pF, 2.5 pF
+        - +-5 mV
+        - 427 mV
+        - 0.24 and 0.07 V
+        - -53 and -196 mV
+
+   (scratch runs with ideal phase sources, schematic core, one run each.) Larger series
+   capacitors with smaller pre-holds lower the swing at aop for the same held step, at the cost of
+   a hold factor near 0.2, but at slow_cold every variant left the common mode about 0.2 V low at
+   full scale. The CMFB must sense the outputs linearly over the full swing (degenerated pairs or a
+   switched-capacitor CMFB) before the two paths can go into the channel.
+
 Servo and core for the two-path load
    With the bypass switches moved to kp and kn, so that they short R1 and R2 together, a minimum
    switch across the degeneration during the bypass, one shared 2 uA tail with 104 kohm a side,

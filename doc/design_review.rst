@@ -232,7 +232,8 @@ still open, and the bench or run that covers it.
        pre-holds with one summed transfer, which divide the reading.
      - serious
      - Open. With 1.4 pF charge-sharing pre-holds the amplifier had to step 2.7 times the held step
-       at aop, and the -5 and +5 mV reads drove aop and aon down to 0.19 V at typ. Series
-       capacitors of about 4 pF with more input transconductance and C_s are the next sizing.
+       at aop, and the -5 and +5 mV reads drove aop and aon down to 0.19 V at typ, with their
+       common mode pulled 75 to 207 mV below vcm by the CMFB's nonlinear sense pairs. Larger series
+       capacitors, smaller pre-holds and a CMFB that senses the full swing linearly are next.
      - ``function_typ`` and ``function_corners`` once the two paths are in the channel
 
