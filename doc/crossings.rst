@@ -60,24 +60,34 @@ The wider sense pairs give the CMFB tails 65 to 80 mV more margin at the slow cr
 quiescent common mode now sits 28 mV below vcm at ss_cold (it was 64.5 mV below at full scale in
 the first run, and the tail margin was 13 mV).
 
-Since the last run the channel bench reads each level about 40 us after its release, in a 100 us
-record solved with KLU, and the crossings have not been run with it. The figures below are from
-the 74 us deck that read each level 20 to 28 us after its release.
+The channel was run again at every crossing with the bench that reads each level about 40 us
+after its release, in a 100 us record solved with KLU, on the extracted core. It gave a figure at
+typ only: 35.35 dB of full-scale gain and a held error of 0.36% when valid rises. At the other
+crossings the extractor refused a level that still moved over its averaged periods:
 
-The channel bench now runs on the extracted core (``doc/layout.rst``), and in the last run it gave
-no figure at any crossing. Its extractor refused the -5 mV level, whose held output still moved by
-0.138, 0.243, 0.123, 0.162, 0.138 and 0.133 mV over the averaged periods from 23 to 31 us at typ,
-ss_cold, ff_hot_low, ff_cold, ss_fast_rc and ff_slow_rc, against 0.12 mV. Every channel transient
-ran to its end. The loop and block figures above are from the same run, and the loop benches still
-include the core's schematic. In the run before it, on the schematic core with its estimated wire
-loads, the channel bench gave no figure at any crossing either. At typ, ss_cold, ff_hot_low, ss_fast_rc and
-ff_slow_rc its extractor refused the -5 mV level, whose held output still moved by 0.58, 0.57,
-0.28, 0.24 and 0.50 mV over the averaged periods from 23 to 31 us. This is the servo's
-re-centring after the bypass, which is still open (design review, R5). At ff_cold ngspice
-stopped with "timestep too small" at 73 us, at a clock edge near the end of the run. The
-full-scale gain, valid error and output levels of the channel below are from the first run, on
-the earlier blocks and the earlier channel bench (-5 mV, then a step to +5 mV, read without a
-settling check).
+============  =========  ======================  =========
+Crossing      Level      Averaged periods        Movement
+============  =========  ======================  =========
+ss_cold       +5 mV      87.1 to 95.1 us         0.271 mV
+ff_hot_low    -5 mV      37.1 to 45.1 us         0.185 mV
+ss_fast_rc    -5 mV      37.1 to 45.1 us         0.218 mV
+ff_slow_rc    +5 mV      87.1 to 95.1 us         0.144 mV
+============  =========  ======================  =========
+
+The moving levels are the servo's re-centring after the bypass (design review, R5 and R12), which
+stays open. At ff_cold ngspice stopped with "timestep too small" at 69 us. The chopper, CDS, clock generator,
+loop and bias figures of the same run are those printed above and in the first run, to the digits
+printed there. The bias bench reads device operating points by instance name, so it was run with
+``--schematic`` for this table; with the extracted core it stops on the renamed devices.
+
+In the run before, the channel bench read each level 20 to 28 us after its release. On the
+extracted core its extractor refused the -5 mV level, whose held output still moved by 0.138,
+0.243, 0.123, 0.162, 0.138 and 0.133 mV over the averaged periods from 23 to 31 us at typ,
+ss_cold, ff_hot_low, ff_cold, ss_fast_rc and ff_slow_rc, against 0.12 mV. On the schematic core
+with its estimated wire loads it moved by 0.58, 0.57, 0.28, 0.24 and 0.50 mV at typ, ss_cold,
+ff_hot_low, ss_fast_rc and ff_slow_rc, and at ff_cold ngspice stopped at 73 us. The full-scale
+gain, valid error and output levels of the channel below are from the first run, on the earlier
+blocks and the earlier channel bench (-5 mV, then a step to +5 mV, read without a settling check).
 
 First run
 ---------
