@@ -75,10 +75,10 @@ ff_slow_rc    +5 mV      87.1 to 95.1 us         0.144 mV
 ============  =========  ======================  =========
 
 The moving levels are the servo's re-centring after the bypass (design review, R5 and R12), which
-stays open. At ff_cold ngspice stopped with "timestep too small" at 69 us. The chopper, CDS, clock generator,
-loop and bias figures of the same run are those printed above and in the first run, to the digits
-printed there. The bias bench reads device operating points by instance name, so it was run with
-``--schematic`` for this table; with the extracted core it stops on the renamed devices.
+stays open. At ff_cold ngspice stopped with "timestep too small" at 69 us. The chopper, CDS, clock
+generator, loop and bias figures of the same run are those printed above and in the first run, to
+the digits printed there. The bias bench reads device operating points by instance name, so it was
+run with ``--schematic`` for this table; with the extracted core it stops on the renamed devices.
 
 In the run before, the channel bench read each level 20 to 28 us after its release. On the
 extracted core its extractor refused the -5 mV level, whose held output still moved by 0.138,

@@ -2,14 +2,14 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was drawn. Reviewers worked concrete cases
-through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and the
-CPU time of the longest run) and reported faults with a failing case. A second reading of the plan
-added cases R1 to R4, and a review of the first landed channel, read against its run records, added
-R5 to R11. A review of the drawn and modelled channel, read against its sign-off records, six
+through the plan by hand (headroom, range, stability, start-up, the sequencer's order of events and
+the CPU time of the longest run) and reported faults with a failing case. A second reading of the
+plan added cases R1 to R4, and a review of the first landed channel, read against its run records,
+added R5 to R11. A review of the drawn and modelled channel, read against its sign-off records, six
 schematic transients and a behavioural comparison of one and two CDS paths, added R12 to R20. Their
-fixes change the CDS to two paths, which has been built and run at typ but is not yet in the
-channel (design notes, Two-path CDS). The table keeps each finding, the fix that the design carries or the reason that it is
-still open, and the bench or run that covers it.
+fixes change the CDS to two paths, which has been built and run at typ but is not yet in the channel
+(design notes, Two-path CDS). The table keeps each finding, the fix that the design carries or the
+reason that it is still open, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,8 @@ still open, and the bench or run that covers it.
      - serious
      - Open, with R13. The two-path clock generators kept one series capacitor in reset at every
        moment and swapped the resets at the same delay after both clock edges, within 2 ns.
-     - listed in ``signoff/pending``
+     - no bench in the landed channel; the attempt's ``block_clockgen`` and its step row (-5 to
+       +5 mV while awake) come with the two paths; listed in ``signoff/pending``
    * - R15
      - The servo's 2 uS cannot hold the load's mismatch current, about 0.26 uA sigma, so
        mean(aop - aon) reaches 0.38 V at 3 sigma and the CMFB loses control.
@@ -202,7 +203,8 @@ still open, and the bench or run that covers it.
      - Open. Input tails of nine times the area and a servo with one shared tail brought the
        largest mean of aop - aon over 30 samples at typ from 672 to 46 mV in a static core bench,
        for the two-path load only.
-     - listed in ``signoff/pending``
+     - the attempt's static core bench over 30 samples at typ, not in the tree; the offset bench's
+       mean of aop - aon comes with the fix; listed in ``signoff/pending``
    * - R16
      - The hold factor is 0.27, not the 0.1 that the plan asked.
      - serious
@@ -210,7 +212,7 @@ still open, and the bench or run that covers it.
        divides the reading by about 0.37 (R20).
      - ``wakeup``; listed in ``signoff/pending``
    * - R17
-     - The whole sign-off run takes 220 to 461 CPU-minutes because every level is read 40 us after
+     - The whole sign-off run takes 204 to 461 CPU-minutes because every level is read 40 us after
        its release.
      - serious
      - Open. Short records need a held output that settles within a few periods (R12 to R14).
@@ -226,7 +228,8 @@ still open, and the bench or run that covers it.
      - minor
      - Open. Routing the halves of each pair from opposite channel ends, row by row, brought aop and
        aon within 1% on the two-path core, but not sa and sb, kp and kn, or gp and gn.
-     - listed in ``signoff/pending``
+     - capacitance of each pair in the core's extraction (``signoff/core.toml``); listed in
+       ``signoff/pending``
    * - R20
      - Zero input during the bypass leaves the C_s high-pass at rest, and two paths need matched
        pre-holds with one summed transfer, which divide the reading.

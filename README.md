@@ -62,10 +62,10 @@ crossed gate phase by function_typ (-10.7 dB), a narrow bias reference diode by 
 same way round by LVS. The two-path CDS that design review R12 to R20 asks for has been built and
 run at typ but is not in the channel yet (design notes, Two-path CDS). The records behind the
 missing figures are described in `doc/design_notes.rst`, and every row without a figure or below its
-limit stands in `signoff/pending`. The last clean-clone CI run took 230.5 CPU-minutes (13,832 s
-user) and 34 minutes of wall time on 8 cores, against the aim of about 150, and an earlier run of
-the same circuits took 461. The 50 offset samples take most of it, and the later reads made the
-other channel transients up to 70% longer.
+limit stands in `signoff/pending`. Two clean-clone CI runs of these circuits took 204.5 and 230.5
+CPU-minutes (12,271 and 13,832 s user) and 30 and 34 minutes of wall time on 8 cores, against the
+aim of about 150, and an earlier one took 461. The 50 offset samples take most of it, and the later
+reads made the other channel transients up to 70% longer.
 
 ## Use
 
