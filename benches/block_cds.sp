@@ -68,4 +68,10 @@ xwire_outn outn 0 cparasitic c=10f
 
 * held output with no drive: what the switches and the clock coupling leave
 .meas tran rest_mv find par('1e3 * (v(outp) - v(outn))') at=7.5u
+* held output's component at the clock frequency with no drive, over two whole periods; one summed
+* transfer a period turns a difference between the paths into offset, so what is left is the phase
+* lines' coupling onto the held outputs
+.meas tran rest_cos integ par('(v(outp) - v(outn)) * cos(6.283185307e5 * time)') from=4.02u to=8.02u
+.meas tran rest_sin integ par('(v(outp) - v(outn)) * sin(6.283185307e5 * time)') from=4.02u to=8.02u
+.meas tran rest_tone_uv param='1e6 * sqrt(rest_cos * rest_cos + rest_sin * rest_sin) / 4e-6 * 2 / sqrt(2)'
 .end
