@@ -368,3 +368,22 @@ Servo and core for the two-path load
    and 48.6 deg bypassed, and the servo's loop gain at 1 kHz 27.8 dB, each at its worst corner
    (loop benches, schematic core, with the two-path load). These sizes were made for the two-path
    load without C_L and have not been run with the single-path CDS.
+
+Pre-holds joined in reset
+   In the second build each pre-hold is joined to its x node while that node is still held at vcm,
+   so it is reset with x and tracks it through the reading. The reading is then divided by
+   C_A / (C_A + C_X + C_p) rather than by the charge share at the end, and the step at aop falls
+   for the same held step. With 2.5 pF series capacitors and 1.5 pF pre-holds the division is
+   about 0.62, aop steps 1.6 times the held step, and a stays near 0.1. The q switches and their
+   lines are gone.
+
+The reset kick of one path leaked into the other path's reading
+   With the reset swap 2 ns long, the CDS bench read 3.85 mV on path A and 3.65 mV on path B for
+   the same increment of aop (7.62 mV), and the held output kept 3.8% of one path's reading. Each x
+   node starts 1.8 to 2.1 mV off vcm when its reset opens, because the other path's reset, closed
+   2 ns earlier, is still pulling its reading out of aop with a time constant of about 10 ns. The
+   reset of the path that has just been sampled now closes at the edge and the other path's reset
+   opens 70 ns later, and the resets and samples are 3/0.5 um NMOS with 2 x 3/0.5 um PMOS, so that
+   both the kick and the pre-hold's reset through two switches settle within the gap at
+   slow_cold. The held output then keeps 0.26% of one path's reading at typ and at slow_cold (CDS
+   bench, schematic, phases from kit buffers), and each window loses 70 ns of the half period.
