@@ -260,9 +260,10 @@ Later reads made the sign-off run 461 CPU-minutes long
 Two-path CDS
 ------------
 
-The two-path CDS of design review R12 to R20 was built and run at typ, but it is not in the
-channel yet, because the whole channel clipped at full scale and its transients were neither
-robust nor short enough in CPU time. The netlists, benches and model described here were
+The two-path CDS of design review R12 to R20 was built twice and run at typ, but it is not in the
+channel yet. The first build clipped at full scale and its transients were neither robust nor
+short enough in CPU time. The second build ran in the whole channel but lost gain, and its core
+was not re-sized in time. The netlists, benches and model described here were
 committed and then withdrawn from the tree, so the channel, its benches and every figure in the
 datasheet are those of the single-path CDS. Each figure below names its run.
 
@@ -387,3 +388,26 @@ The reset kick of one path leaked into the other path's reading
    both the kick and the pre-hold's reset through two switches settle within the gap at
    slow_cold. The held output then keeps 0.26% of one path's reading at typ and at slow_cold (CDS
    bench, schematic, phases from kit buffers), and each window loses 70 ns of the half period.
+
+A clock generator for the joined pre-holds ran where the earlier two had stopped
+   The second build's clock generator (35 kit cells) orders each edge by logic: the reading path's
+   sample opens, its reset closes, the transfer follows at the rise (an idle slot at the fall),
+   the other path's sample closes about 20 ns after the edge, and that path's reset opens after
+   the long delay, followed by the chopper. At typ the sample opened 0.50 and 0.52 ns after the
+   rise and the fall, h lasted 13.8 ns, the resets swapped 69.6 and 69.8 ns apart, the phases
+   kept 2.61 ns of non-overlap at both edges, and the two windows were 929.5 and 929.7 ns long.
+   The swap spread from 39.7 ns at fast_hot to 114 ns at slow_cold, h from 7.5 to 25.7 ns and the
+   non-overlap from 2.15 to 3.71 ns, and the window difference stayed within 0.35 ns (block_clockgen,
+   schematic, typ, fast_hot, slow_hot and slow_cold). h is below the planned 10 ns at fast_hot, and
+   the block bench's power-down figure at fast_hot read 221 nA, which has not been split by block
+   yet. Every one of these runs reached its end.
+
+The whole channel ran on the second build, with the gain of the earlier core
+   The gain bench (+1 mV from the release, then 0 V, 54 us) ran to its end at typ with the second
+   build's CDS and clock generator and the core sized for the first two-path load, and both levels
+   passed the settled check: 30.57 dB, 0 V level -0.087 mV and +1 mV level 33.68 mV (gain bench,
+   typ, schematic core, 10,238 time points in about 157 s on a shared machine). The heavier load
+   of the 2.5 pF series capacitors took about 4.6 dB from the 35.2 dB of the first build, so the
+   core's transconductance and C_s must be raised before the other corners can hold 30 dB. The
+   CMFB with degenerated pairs, the re-sized core and its layout, and the model for the joined
+   pre-holds were under way and are not in the tree.

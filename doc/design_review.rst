@@ -186,14 +186,18 @@ reason that it is still open, and the bench or run that covers it.
        the servo's correction included, as signal.
      - serious
      - Open. A two-path CDS read a constant output current at 0.6% of what one path reads (CDS
-       bench, typ), but in the whole channel it clipped at full scale (R20).
+       bench, typ), but in the whole channel it clipped at full scale (R20). A second build, with
+       the pre-holds joined to x in reset and a 70 ns reset swap, kept 0.26% at typ and slow_cold
+       (CDS bench, schematic). It has not been run in the channel.
      - ``offset`` and ``tone`` over mismatch; listed in ``signoff/pending``
    * - R14
      - R loads the outputs in phi1 only, so every change of amplitude moves the period mean into
        the servo's tail.
      - serious
      - Open, with R13. The two-path clock generators kept one series capacitor in reset at every
-       moment and swapped the resets at the same delay after both clock edges, within 2 ns.
+       moment and swapped the resets at the same delay after both clock edges, within 2 ns. The
+       second build's clock generator opens the reading path's reset 70 ns after each edge, and
+       the two windows were 929.5 and 929.7 ns long at typ (block_clockgen, schematic).
      - no bench in the landed channel; the attempt's ``block_clockgen`` and its step row (-5 to
        +5 mV while awake) come with the two paths; listed in ``signoff/pending``
    * - R15
@@ -209,7 +213,9 @@ reason that it is still open, and the bench or run that covers it.
      - The hold factor is 0.27, not the 0.1 that the plan asked.
      - serious
      - Open. With two paths, a below 0.1 needs pre-holds of at least 1.45 pF, whose charge share
-       divides the reading by about 0.37 (R20).
+       divides the reading by about 0.37 (R20). Pre-holds of 1.5 pF joined to x in reset divide it
+       by about 0.62 against 2.5 pF series capacitors, with a near 0.1 (estimate from the
+       capacitors, not yet run in the channel).
      - ``wakeup``; listed in ``signoff/pending``
    * - R17
      - The whole sign-off run takes 204 to 461 CPU-minutes because every level is read 40 us after
