@@ -16,37 +16,35 @@ def pulse_train(time, edges_up, edges_down, start_high=False):
     return level
 
 
-def phase_record(gap_phi2_phi1=3e-9, width=15e-9):
+def phase_record(gap_phi2_phi1=3e-9, join_sa_ra=48e-9, width=12e-9):
+    # a gap given as a sequence takes one value a clock edge, in turn
     time = np.arange(0, 8e-6, 0.1e-9)
     rises = np.arange(1e-6, 8e-6, PERIOD)
     falls = rises + PERIOD / 2
     falls = falls[falls < 8e-6]
     record = {"time": time, "clk": pulse_train(time, rises, falls)}
 
-    # clock rise: sa, h, ra closes, rb opens, phi2 opens, phi1 closes, q closes
-    sa_up = rises + 1e-9
-    sa_down = sa_up + 10e-9
-    h_up = sa_down + 1.5e-9
+    # clock rise: sa opens, ra closes, h, sb closes, rb opens, phi2 opens, phi1 closes
+    sa_down = rises + 1e-9
+    ra_up = sa_down + 1.7e-9
+    h_up = sa_down + 2.4e-9
     h_down = h_up + width
-    ra_up = h_down + 2e-9
-    rb_down = ra_up + 2.5e-9
-    phi2_down = rb_down + 1e-9
-    phi1_up = phi2_down + gap_phi2_phi1
-    q_up = phi1_up + 1e-9
+    sb_up = h_down + 2.6e-9
+    rb_down = sb_up + 50e-9
+    phi2_down = rb_down + 1.8e-9
+    phi1_up = phi2_down + np.resize(gap_phi2_phi1, len(rises))
 
-    # clock fall: q opens, sb, rb closes, ra opens, phi1 opens, phi2 closes
-    q_down = falls + 0.5e-9
-    sb_up = q_down + 1.2e-9
-    sb_down = sb_up + 9e-9
-    rb_up = sb_down + 20e-9
-    ra_down = rb_up + 3e-9
+    # clock fall: sb opens, rb closes, sa closes, ra opens, phi1 opens, phi2 closes
+    sb_down = falls + 1.2e-9
+    rb_up = sb_down + 1.9e-9
+    sa_up = rb_up + 17e-9
+    ra_down = sa_up + np.resize(join_sa_ra, len(falls))
     phi1_down = ra_down + 1.5e-9
     phi2_up = phi1_down + 2.2e-9
 
-    record["sa"] = pulse_train(time, sa_up, sa_down)
+    record["sa"] = pulse_train(time, sa_up, sa_down, start_high=True)
     record["sb"] = pulse_train(time, sb_up, sb_down)
     record["h"] = pulse_train(time, h_up, h_down)
-    record["q"] = pulse_train(time, q_up, q_down)
     record["ra"] = pulse_train(time, ra_up, ra_down)
     record["rb"] = pulse_train(time, rb_up, rb_down, start_high=True)
     record["phi1"] = pulse_train(time, phi1_up, phi1_down)
@@ -56,10 +54,10 @@ def phase_record(gap_phi2_phi1=3e-9, width=15e-9):
 
 def test_gaps_of_known_schedule():
     gaps = phases.phase_gaps(phase_record(), VDD, after=0.5e-6)
-    expected = {"sa_width": 10e-9, "gap_sa_h": 1.5e-9, "h_width": 15e-9, "gap_h_ra": 2e-9,
-                "gap_ra_rb": 2.5e-9, "gap_rb_phi2": 1e-9, "gap_phi2_phi1": 3e-9,
-                "gap_q_sb": 1.2e-9, "sb_width": 9e-9, "gap_sb_rb": 20e-9, "gap_rb_ra": 3e-9,
-                "gap_ra_phi1": 1.5e-9, "gap_phi1_phi2": 2.2e-9}
+    expected = {"gap_sa_ra": 1.7e-9, "gap_sa_h": 2.4e-9, "h_width": 12e-9, "gap_h_sb": 2.6e-9,
+                "join_sb_rb": 50e-9, "gap_ra_rb": 65.3e-9, "gap_rb_phi2": 1.8e-9, "gap_phi2_phi1": 3e-9,
+                "gap_sb_rb": 1.9e-9, "join_sa_ra": 48e-9, "gap_rb_ra": 65e-9, "gap_ra_phi1": 1.5e-9,
+                "gap_phi1_phi2": 2.2e-9}
     assert set(gaps) == set(expected)
     for name, value in expected.items():
         assert gaps[name] == pytest.approx(value, abs=0.2e-9), name
@@ -70,9 +68,29 @@ def test_overlapping_phases_give_negative_gap():
     assert gaps["gap_phi2_phi1"] == pytest.approx(-1e-9, abs=0.2e-9)
 
 
+@pytest.mark.parametrize("values", [(3e-9, 1.2e-9), (1.2e-9, 3e-9)])
+def test_smallest_gap_over_the_rises(values):
+    gaps = phases.phase_gaps(phase_record(gap_phi2_phi1=values), VDD, after=0.5e-6)
+    assert gaps["gap_phi2_phi1"] == pytest.approx(1.2e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("values", [(48e-9, 30e-9, 48e-9), (30e-9, 48e-9, 48e-9), (48e-9, 48e-9, 30e-9)])
+def test_shortest_join_over_the_falls(values):
+    gaps = phases.phase_gaps(phase_record(join_sa_ra=values), VDD, after=0.5e-6)
+    assert gaps["join_sa_ra"] == pytest.approx(30e-9, abs=0.2e-9)
+    assert gaps["gap_ra_phi1"] == pytest.approx(1.5e-9, abs=0.2e-9)
+
+
 def test_missing_hold_pulse_fails():
     record = phase_record()
     record["h"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError):
+        phases.phase_gaps(record, VDD, after=0.5e-6)
+
+
+def test_sample_stuck_closed_fails():
+    record = phase_record()
+    record["sb"] = np.full_like(record["time"], VDD)
     with pytest.raises(MeasurementError):
         phases.phase_gaps(record, VDD, after=0.5e-6)
 
@@ -82,6 +100,10 @@ def test_missing_line_fails():
     del record["sb"]
     with pytest.raises(KeyError):
         phases.phase_gaps(record, VDD, after=0.5e-6)
+
+
+def test_lines_of_the_two_path_cds():
+    assert set(phases.LINES) == {"sa", "sb", "ra", "rb", "h", "phi1", "phi2"}
 
 
 def test_common_mode():

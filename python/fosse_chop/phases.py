@@ -4,22 +4,23 @@ import numpy as np
 
 from .waveform import MeasurementError, crossings
 
-# (name, earlier line and edge, later line and edge) at the rising clock edge
+# (name, earlier line and edge, later line and edge) at the rising clock edge; a join is the time that a
+# pre-hold is joined to its x node before that node's reset opens
 AT_RISE = (
-    ("sa_width", ("sa", True), ("sa", False)),
+    ("gap_sa_ra", ("sa", False), ("ra", True)),
     ("gap_sa_h", ("sa", False), ("h", True)),
     ("h_width", ("h", True), ("h", False)),
-    ("gap_h_ra", ("h", False), ("ra", True)),
+    ("gap_h_sb", ("h", False), ("sb", True)),
+    ("join_sb_rb", ("sb", True), ("rb", False)),
     ("gap_ra_rb", ("ra", True), ("rb", False)),
     ("gap_rb_phi2", ("rb", False), ("phi2", False)),
     ("gap_phi2_phi1", ("phi2", False), ("phi1", True)),
 )
 
-# the same at the falling clock edge
+# the same at the falling clock edge, which has no transfer
 AT_FALL = (
-    ("gap_q_sb", ("q", False), ("sb", True)),
-    ("sb_width", ("sb", True), ("sb", False)),
     ("gap_sb_rb", ("sb", False), ("rb", True)),
+    ("join_sa_ra", ("sa", True), ("ra", False)),
     ("gap_rb_ra", ("rb", True), ("ra", False)),
     ("gap_ra_phi1", ("ra", False), ("phi1", False)),
     ("gap_phi1_phi2", ("phi1", False), ("phi2", True)),
