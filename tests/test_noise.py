@@ -7,7 +7,7 @@ from fosse_chop.waveform import MeasurementError
 FREQUENCY = np.logspace(1, 8, 7001)
 RATE = 500e3
 PERIOD = 1 / RATE
-WINDOW = 0.978e-6
+WINDOW = 0.931e-6
 SINGLE = noise.window_taps(WINDOW)
 TWO_PATH = noise.two_path_taps(WINDOW, PERIOD)
 
@@ -75,11 +75,11 @@ def test_ktc_density():
 
 
 def test_held_ktc_density_by_hand():
-    # C_A = C_v = 1.5 pF and no C_X give X 0.75 pF; C_p = 0.75 pF shares over 2.25 pF; C_ht = 0.5 pF, a = 0.25
-    # reset 0.75 / 2.25^2, pre-hold the same, sample 1/0.75 - 1/1.5, transfer (1/0.5 - 1/2) / 0.75^2, per pF
-    per_side = 2 * 0.75 / 2.25 ** 2 + (1 / 0.75 - 1 / 1.5) + 2 * (2.0 - 0.5) / 0.75 ** 2
+    # C_A = 2.4 pF in series with 1.2 pF of output is 0.8 pF, C_x = 0.1 pF, C_p = 1.5 pF, C_ht = 0.5 pF, a = 1/7;
+    # per pF: reset (0.1 + 1.5 + 0.8) / 4^2, sample 1/1.5 - 1/2.4, transfer (1/0.5 - 1/3.5) / (6/7)^2 = 7/3
+    per_side = 0.15 + 0.25 + 2 * 7 / 3
     expected = 2 * 2e-6 * noise.BOLTZMANN * 300.0 * per_side / 1e-12
-    found = noise.held_ktc_density(300.0, 1.5e-12, 0.0, 0.75e-12, 1.5e-12, 0.5e-12, 2e-6)
+    found = noise.held_ktc_density(300.0, 2.4e-12, 0.1e-12, 1.5e-12, 1.2e-12, 0.5e-12, 2e-6)
     assert found == pytest.approx(expected, rel=1e-12)
 
 

@@ -81,28 +81,27 @@ def ktc_density(temperature, capacitances, period):
 def held_ktc_density(temperature, series, parasitic, pre_hold, output, held, period):
     """Baseband density of the kT/C samples on the held output (A - B) / 2, differential.
 
-    series is C_A (= C_B), parasitic the rest of X, output the capacitance
-    from aop to ground besides the path being reset or sampled, and held
-    the held output's own load C_ht.
+    series is C_A (= C_B), parasitic the rest of the x node, pre_hold C_p,
+    output the capacitance from aop to ground besides the path being reset
+    or sampled, and held the held output's own load C_ht.
     """
     if min(series, pre_hold, output, held) <= 0 or parasitic < 0:
         raise MeasurementError("capacitance not positive")
     kt = BOLTZMANN * temperature
-    x_side = parasitic + series * output / (series + output)
+    through_output = series * output / (series + output)
     shared = series + parasitic + pre_hold
 
-    # series capacitor reset: kT C_x of charge on X, C_x being C_X and C_A in series with the output's load;
-    # the sample divides it over C_A + C_X + C_p
-    reset = kt * x_side / shared ** 2
-    # pre-hold reset by q: kT C_p of charge, divided the same way
-    pre = kt * pre_hold / shared ** 2
-    # sample: when sa opens the pre-hold keeps kT (1/C_p - 1/(C_p + C_x)) of its share with X
-    sample = kt * (1 / pre_hold - 1 / (pre_hold + x_side))
+    # reset: the pre-hold is joined to x when the reset opens, so the node keeps kT C of charge, C being
+    # C_x, C_p and C_A in series with the output, and the reading divides it over C_A + C_x + C_p
+    reset = kt * (parasitic + pre_hold + through_output) / shared ** 2
+    # sample: when sa opens the pre-hold keeps kT (1/C_p - 1/(C_p + C_r)) of its share with the rest of x
+    rest = parasitic + through_output
+    sample = kt * (1 / pre_hold - 1 / (pre_hold + rest))
     # transfer: when h opens the held output keeps kT (1/C_ht - 1/(2 C_p + C_ht)) of the merged node, and
     # since it carries a of each error to the next pulse, 1/(1 - a)^2 of that reaches baseband
     merged = 2 * pre_hold + held
     transfer = kt * (1 / held - 1 / merged) / (1 - held / merged) ** 2
 
     # two sides of two paths, halved in the crossed sum, leave one side's variance; h leaves both sides'
-    variance = reset + pre + sample + 2 * transfer
+    variance = reset + sample + 2 * transfer
     return 2 * period * variance
