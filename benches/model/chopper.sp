@@ -25,7 +25,7 @@ xwire_phi2_b phi2_b 0 cparasitic c=40f
 
 xdut inp inn ap an phi1 phi1_b phi2 phi2_b vdd 0 chopper
 
-* next stage: core and bias, bypass off, cds parked as in phi1 with path a in reset
+* next stage: core and bias, bypass off, cds parked as in phi1 with path a in reset and path b reading
 iref 0 iref 5u
 vpd pd 0 0
 vpd_b pd_b 0 {vdd}
@@ -41,13 +41,11 @@ vrb rb 0 0
 vrb_b rb_b 0 {vdd}
 vsa sa 0 0
 vsa_b sa_b 0 {vdd}
-vsb sb 0 0
-vsb_b sb_b 0 {vdd}
-vq q 0 {vdd}
-vq_b q_b 0 0
+vsb sb 0 {vdd}
+vsb_b sb_b 0 0
 vh h 0 0
 vh_b h_b 0 {vdd}
-xcds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b q q_b h h_b vdd 0 cds
+xcds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b h h_b vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 
