@@ -12,29 +12,32 @@ PERIOD = model.PERIOD
 
 
 def edge_phases(**changes):
-    # 10 ns sample pulses, make-before-break resets 3 ns apart, chopper 4 ns after the resets
-    times = dict(sa_close=1e-9, sa_open=11e-9, h_close=13e-9, h_open=28e-9, ra_close=30e-9, rb_open=33e-9,
-                 phi1_close=37e-9, q_close=40e-9, q_open=PERIOD / 2 + 0.5e-9, sb_close=PERIOD / 2 + 1e-9,
-                 sb_open=PERIOD / 2 + 11e-9, rb_close=PERIOD / 2 + 30e-9, ra_open=PERIOD / 2 + 33e-9,
-                 phi2_close=PERIOD / 2 + 37e-9)
+    # the sample opens 1 ns after the clock edge, the reset closes at 3 ns, h from 5 to 17 ns, the other
+    # pre-hold joins its x node at 20 ns, that reset opens at 70 ns and the chopper closes at 75 ns
+    times = dict(sa_open=1e-9, ra_close=3e-9, h_close=5e-9, h_open=17e-9, sb_close=20e-9, rb_open=70e-9,
+                 phi1_close=75e-9, sb_open=PERIOD / 2 + 1e-9, rb_close=PERIOD / 2 + 3e-9,
+                 sa_close=PERIOD / 2 + 20e-9, ra_open=PERIOD / 2 + 70e-9, phi2_close=PERIOD / 2 + 75e-9)
     times.update(changes)
     return model.Phases(**times)
 
 
-def instant_phases(**changes):
-    # sample pulses of zero width, so that the output's load changes only outside the windows
-    return edge_phases(sa_close=11e-9, sb_close=PERIOD / 2 + 11e-9, **changes)
-
-
 def series_hold(**changes):
-    values = dict(cds=1.5e-12, x_parasitic=60e-15, pre_hold=1.2e-12, hold=0.21e-12)
+    values = dict(cds=2.5e-12, x_parasitic=40e-15, pre_hold=1.5e-12, hold=0.32e-12)
     values.update(changes)
     return model.Hold(**values)
 
 
+DIVISION = 2.5 / 4.04
+
+
 def integrator(scale=1.0):
     # no high-pass, no output conductance; scale multiplies G_m and C_o together
-    return model.Core(transconductance=300e-6 * scale, output_capacitance=3e-12 * scale, coupling_capacitance=1.0)
+    return model.Core(transconductance=450e-6 * scale, output_capacitance=4.5e-12 * scale, coupling_capacitance=1.0)
+
+
+def lossy_core():
+    return model.Core(transconductance=450e-6, output_capacitance=4.5e-12, coupling_capacitance=80e-12,
+                      output_conductance=0.8e-6, output_pole=2 * np.pi * 40e6)
 
 
 def ideal_steps(phases):
@@ -49,11 +52,16 @@ def ideal_steps(phases):
 
 def test_windows_and_taps():
     phases = edge_phases()
-    assert phases.window_a == pytest.approx(PERIOD / 2 - 22e-9)
-    assert phases.window_b == pytest.approx(PERIOD / 2 - 22e-9)
-    assert phases.ra_duty == pytest.approx(0.5 + 3e-9 / PERIOD)
-    assert phases.taps() == [(PERIOD + 11e-9, 1.0), (PERIOD / 2 + 33e-9, -1.0), (PERIOD / 2 + 11e-9, -1.0),
-                             (33e-9, 1.0)]
+    assert phases.window_a == pytest.approx(PERIOD / 2 - 69e-9)
+    assert phases.window_b == pytest.approx(PERIOD / 2 - 69e-9)
+    assert phases.ra_duty == pytest.approx(0.5 + 67e-9 / PERIOD)
+    assert phases.taps() == [(PERIOD + 1e-9, 1.0), (PERIOD / 2 + 70e-9, -1.0), (PERIOD / 2 + 1e-9, -1.0),
+                             (70e-9, 1.0)]
+
+
+def test_switches_closed_at_the_rise():
+    # path a reads with its pre-hold joined, path b is in reset with its pre-hold parted
+    assert edge_phases().closed_at_rise() == {"sa", "rb"}
 
 
 def test_square_wave_harmonics():
@@ -78,60 +86,85 @@ def test_window_of_each_path_through_an_ideal_integrator():
     assert model.window_gain(integrator(), phases, "b") == pytest.approx(path_b, rel=1e-3)
 
 
+def test_sample_division_and_window_load():
+    hold = series_hold()
+    assert hold.sample_division == pytest.approx(DIVISION)
+    # C_B in reset plus C_A in series with C_x + C_p
+    assert hold.window_load == pytest.approx(2.5e-12 + 2.5e-12 * 1.54 / 4.04)
+
+
 def test_unswitched_gain_is_half_the_divided_difference():
     phases, hold = edge_phases(), series_hold()
     path_a, path_b = ideal_steps(phases)
-    assert hold.sample_division == pytest.approx(1.5 / 2.76)
-    expected = 1.5 / 2.76 * (path_b - path_a) / 2
+    expected = DIVISION * (path_b - path_a) / 2
     assert model.unswitched_gain(integrator(), phases, hold) == pytest.approx(expected, rel=1e-3)
     assert expected > 0
 
 
-def test_ideal_integrator_with_instant_samples():
-    # the sample shares X onto C_p while aop floats on the core's own capacitance and the other path's
-    # C_B, so X sees C_X + C_A C_v / (C_A + C_v) and keeps that share of C_p
-    phases, hold = instant_phases(), series_hold()
+def test_ideal_integrator_reads_the_divided_windows():
+    # the load on aop is the same in both windows and the pre-hold starts each reading at vcm, so the
+    # switched gain of an integrator is the divided difference of the windows
+    phases, hold = edge_phases(), series_hold()
     path_a, path_b = ideal_steps(phases)
-    own = 3e-12 - 1.5e-12 - 1.5e-12 * 60e-15 / 1.56e-12
-    load = own + 1.5e-12
-    x_side = 60e-15 + 1.5e-12 * load / (1.5e-12 + load)
-    share = 1.5 / 1.56 * x_side / (x_side + 1.2e-12)
-    assert model.gain(integrator(), phases, hold) == pytest.approx(share * (path_b - path_a) / 2, rel=1e-3)
+    assert model.gain(integrator(), phases, hold) == pytest.approx(DIVISION * (path_b - path_a) / 2, rel=1e-3)
+
+
+def test_gain_is_positive_and_scales_with_the_division():
+    phases = edge_phases()
+    smaller = series_hold(pre_hold=3e-12)
+    ratio = smaller.sample_division / series_hold().sample_division
+    assert model.gain(integrator(10.0), phases, smaller) == pytest.approx(
+        ratio * model.gain(integrator(10.0), phases, series_hold()), rel=1e-3)
+    assert model.gain(integrator(), phases, series_hold()) > 0
 
 
 def test_large_output_capacitance_leaves_the_ideal_shares():
+    core = lossy_core()
+    large = model.Core(core.transconductance * 1000, core.output_capacitance * 1000, core.coupling_capacitance * 1000,
+                       core.output_conductance * 1000, core.output_pole)
     phases, hold = edge_phases(), series_hold()
-    switched = model.gain(integrator(1000.0), phases, hold)
-    assert switched == pytest.approx(model.unswitched_gain(integrator(1000.0), phases, hold), rel=2e-3)
+    assert model.gain(large, phases, hold) == pytest.approx(model.unswitched_gain(large, phases, hold), rel=2e-3)
 
 
-def test_sample_pulse_and_output_conductance_lower_the_gain():
-    core = model.Core(transconductance=295e-6, output_capacitance=2.6e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
-    switched = model.gain(core, edge_phases(), series_hold())
-    unswitched = model.unswitched_gain(core, edge_phases(), series_hold())
-    assert 0.6 * unswitched < switched < 0.95 * unswitched
+def test_switching_with_output_conductance_lowers_the_gain():
+    # each reset moves aop's level between the windows, and G_o turns that into a slope in the next one
+    phases, hold = edge_phases(), series_hold()
+    ratio = model.gain(lossy_core(), phases, hold) / model.unswitched_gain(lossy_core(), phases, hold)
+    assert 0.95 < ratio < 0.99
 
 
 def test_unchopped_input_leaves_no_sample():
-    core = model.Core(transconductance=300e-6, output_capacitance=3e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6)
     phases = edge_phases()
     steps = [(phases.phi1_close, 1.0), (phases.phi2_close, 1.0)]
-    assert model.switched_sample(core, phases, series_hold(), steps) == pytest.approx(0, abs=1e-9)
+    assert model.switched_sample(lossy_core(), phases, series_hold(), steps) == pytest.approx(0, abs=1e-9)
 
 
-def test_edges_out_of_order_fail():
+@pytest.mark.parametrize("changes", [
+    dict(ra_close=0.5e-9),                    # the reset closes before the sample opens
+    dict(sb_close=10e-9),                     # path b joins its x node during the transfer
+    dict(h_close=0.5e-9),                     # the transfer starts before sa opens
+    dict(rb_open=19e-9),                      # the reset opens before the pre-hold joins
+    dict(rb_close=PERIOD / 2 + 0.5e-9),       # path b's reset closes before its sample opens
+    dict(ra_open=PERIOD / 2 + 2e-9),          # break before make
+    dict(sa_close=PERIOD / 2 + 80e-9),        # path a reads without its pre-hold at first
+    dict(phi2_close=PERIOD + 1e-9),
+    dict(sa_open=-1e-9),
+])
+def test_edges_out_of_order_fail(changes):
     with pytest.raises(MeasurementError):
-        model.gain(integrator(), edge_phases(ra_close=12e-9), series_hold())
-    with pytest.raises(MeasurementError):
-        model.gain(integrator(), edge_phases(q_close=20e-9), series_hold())
-    with pytest.raises(MeasurementError):
-        model.gain(integrator(), edge_phases(phi2_close=PERIOD + 1e-9), series_hold())
+        model.gain(integrator(), edge_phases(**changes), series_hold())
+
+
+@pytest.mark.parametrize("changes", [dict(ra_close=18e-9), dict(sa_close=PERIOD / 2 + 2e-9),
+                                     dict(sb_close=65e-9)])
+def test_edges_that_may_move_leave_the_gain(changes):
+    phases, hold = edge_phases(**changes), series_hold()
+    path_a, path_b = ideal_steps(phases)
+    assert model.gain(integrator(), phases, hold) == pytest.approx(DIVISION * (path_b - path_a) / 2, rel=1e-3)
 
 
 def test_output_capacitance_below_the_cds_load_fails():
-    core = model.Core(transconductance=300e-6, output_capacitance=1.5e-12, coupling_capacitance=60e-12)
+    core = model.Core(transconductance=300e-6, output_capacitance=3.4e-12, coupling_capacitance=60e-12)
     with pytest.raises(MeasurementError):
         model.gain(core, edge_phases(), series_hold())
 
@@ -149,13 +182,16 @@ def test_projection_joins_and_grounds():
     assert free.shape == (5, 3)
     assert np.all(free[model.XB] == 0)
     assert np.array_equal(free[model.XA], free[model.PA])
+    # a pre-hold joined to its x node in reset is reset with it
     assert model.projection({"ra", "sa"})[model.PA].sum() == 0
+    assert model.projection({"rb", "sb"})[model.PB].sum() == 0
+    assert model.projection({"ra"})[model.PA].sum() == 1
 
 
 # drift
 
-SHORTER = {"a": dict(ra_open=PERIOD / 2 + 43e-9, phi2_close=PERIOD / 2 + 47e-9),
-           "b": dict(rb_open=43e-9, phi1_close=47e-9)}
+SHORTER = {"a": dict(ra_open=PERIOD / 2 + 80e-9, phi2_close=PERIOD / 2 + 85e-9),
+           "b": dict(rb_open=80e-9, phi1_close=85e-9)}
 
 
 def test_constant_drift_cancels_with_equal_windows():
@@ -183,6 +219,7 @@ def test_decaying_drift_leaves_half_a_period_over_its_time_constant():
 def test_hold_factor_is_the_held_load_over_the_transfer():
     assert series_hold(pre_hold=1.2e-12, hold=0.2e-12).factor == pytest.approx(1 / 13)
     assert series_hold(pre_hold=1.2e-12, hold=0.6e-12).factor == pytest.approx(0.2)
+    assert series_hold().factor == pytest.approx(0.32 / 3.32)
 
 
 def test_hold_pulses_to_one_percent():
@@ -247,9 +284,7 @@ def test_ra_skew_tone_is_two_opposite_spikes():
 
 
 def test_chopper_disturbance_cancels_with_symmetric_windows():
-    core = model.Core(transconductance=300e-6, output_capacitance=3e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
-    assert model.chopper_offset(core, edge_phases(), series_hold(), 1e-12) == pytest.approx(0, abs=1e-12)
+    assert model.chopper_offset(lossy_core(), edge_phases(), series_hold(), 1e-12) == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("changes", [SHORTER["a"], SHORTER["b"]])
@@ -257,7 +292,7 @@ def test_chopper_disturbance_through_one_pole_highpass(changes):
     # each pulse of area S leaves k S exp(-w_c t) on the output, summed over the periods before it; a large
     # output capacitance keeps the shares from moving aop
     scale = 1000.0
-    core = model.Core(transconductance=300e-6 * scale, output_capacitance=3e-12 * scale,
+    core = model.Core(transconductance=450e-6 * scale, output_capacitance=4.5e-12 * scale,
                       coupling_capacitance=60e-12 * scale)
     phases, hold = edge_phases(**changes), series_hold()
     corner, width = core.corner, 2e-9
@@ -280,13 +315,13 @@ def test_chopper_disturbance_through_one_pole_highpass(changes):
 # noise
 
 def test_input_noise_of_a_white_spectrum_and_the_samples():
-    core, phases, hold = integrator(), instant_phases(), series_hold()
+    core, phases, hold = integrator(), edge_phases(), series_hold()
     frequency = np.logspace(1, 8, 1401)
     density = np.full_like(frequency, 1e-14)
     folded, _ = noise.folded_density(frequency, density, 1e3, 1 / PERIOD, phases.taps())
-    output = 3e-12 - hold.window_load + 1.5e-12
-    sampled = noise.held_ktc_density(300.0, 1.5e-12, 60e-15, 1.2e-12, output, 0.21e-12, PERIOD)
-    expected = np.sqrt((1.5 / 2.76 / 2) ** 2 * folded + sampled) / model.gain(core, phases, hold)
+    output = 4.5e-12 - hold.window_load + 2.5e-12
+    sampled = noise.held_ktc_density(300.0, 2.5e-12, 40e-15, 1.5e-12, output, 0.32e-12, PERIOD)
+    expected = np.sqrt((DIVISION / 2) ** 2 * folded + sampled) / model.gain(core, phases, hold)
     assert model.input_noise(core, phases, hold, frequency, density, 300.0) == pytest.approx(expected, rel=1e-9)
 
 
@@ -327,11 +362,14 @@ def test_core_fit_from_its_sweeps(tmp_path):
 
 
 def test_cds_fit_from_its_log():
+    # C_A 2.4 pF, C_x 0.1 pF, C_p 1.5 pF and C_ht 0.5 pF give these ratios
     hold, _ = model_bench.fit_hold_log(CASES / "model_cds.log")
-    assert hold.cds == pytest.approx(1.5e-12)
-    assert hold.x_parasitic == pytest.approx(62.5e-15)
-    assert hold.pre_hold == pytest.approx(1.4375e-12)
-    assert hold.hold == pytest.approx(1.5625e-12)
+    assert hold.cds == pytest.approx(2.4e-12)
+    assert hold.x_parasitic == pytest.approx(0.1e-12)
+    assert hold.pre_hold == pytest.approx(1.5e-12)
+    assert hold.hold == pytest.approx(0.5e-12)
+    assert hold.sample_division == pytest.approx(0.6)
+    assert hold.factor == pytest.approx(0.5 / 3.5)
     assert hold.sample_step_a == pytest.approx(3e-6)
     assert hold.sample_step_b == pytest.approx(-1e-6)
     assert hold.hold_step == pytest.approx(-22e-6)
@@ -340,22 +378,28 @@ def test_cds_fit_from_its_log():
 
 
 @pytest.mark.parametrize("name", ["model_cds_missing.log", "model_cds_garbled.log", "model_cds_ratios.log",
-                                  "no_such.log"])
+                                  "model_cds_negative.log", "no_such.log"])
 def test_cds_fit_fails_on_a_bad_log(name):
     with pytest.raises(MeasurementError):
         model_bench.fit_hold_log(CASES / name)
 
 
 def test_clock_fit_from_its_log():
+    # edges from the clock rise at 7.00011 us
     phases = model_bench.fit_phases_log(CASES / "model_clock.log")
-    assert phases.sa_close == pytest.approx(1e-9)
-    assert phases.q_close == pytest.approx(40e-9)
-    assert phases.q_open == pytest.approx(1000.5e-9)
-    assert phases.window_a == pytest.approx(2000e-9 + 11e-9 - 1033e-9)
-    assert phases.window_b == pytest.approx(1011e-9 - 33e-9)
+    assert phases.sa_open == pytest.approx(1.36e-9)
+    assert phases.h_close == pytest.approx(5.19e-9)
+    assert phases.sb_close == pytest.approx(20.16e-9)
+    assert phases.rb_open == pytest.approx(70.37e-9)
+    assert phases.sa_close == pytest.approx(1020.16e-9)
+    assert phases.ra_open == pytest.approx(1070.37e-9)
+    assert phases.window_a == pytest.approx(2000e-9 + 1.36e-9 - 1070.37e-9)
+    assert phases.window_b == pytest.approx(1001.36e-9 - 70.37e-9)
+    assert phases.closed_at_rise() == {"sa", "rb"}
 
 
-@pytest.mark.parametrize("name", ["model_clock_missing.log", "model_clock_swapped.log"])
+@pytest.mark.parametrize("name", ["model_clock_missing.log", "model_clock_swapped.log", "model_clock_overlap.log",
+                                  "model_clock_chopper.log", "model_clock_garbled.log"])
 def test_clock_fit_fails_on_a_bad_log(name):
     with pytest.raises(MeasurementError):
         model_bench.fit_phases_log(CASES / name)
@@ -417,8 +461,7 @@ def test_missing_channel_record_fails(tmp_path):
 # records of make model
 
 def write_fit(folder):
-    core = model.Core(transconductance=295e-6, output_capacitance=2.6e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6)
+    core = lossy_core()
     phases = edge_phases()
     hold = series_hold(r_skew=2e-13, hold_step=-20e-6)
     frequency = np.logspace(1, 8, 141)
@@ -447,5 +490,5 @@ def test_records_of_a_corner_with_no_fit_fail(tmp_path, capsys):
 
 
 def test_switch_charge_sigma_from_the_kit():
-    assert model_records.relative_sigma("sample") == pytest.approx(3.9e-3 / 1.0 / 0.25)
+    assert model_records.relative_sigma("sample") == pytest.approx(3.9e-3 / np.sqrt(1.5) / 0.25)
     assert model_records.relative_sigma("chopper") == pytest.approx(3.9e-3 / np.sqrt(7.5) / 0.25)

@@ -53,44 +53,51 @@ class Core:
                 + self.transconductance * self.servo_rate / (s + self.corner))
 
 
-# edges in the order that the clock generator gives them, from the clock rise; q_close may fall anywhere
-# between h_open and q_open
-SEQUENCE = ("sa_close", "sa_open", "h_close", "h_open", "ra_close", "rb_open", "phi1_close",
-            "q_open", "sb_close", "sb_open", "rb_close", "ra_open", "phi2_close")
+# edges in the order that the clock generator gives them, from the clock rise
+SEQUENCE = ("sa_open", "ra_close", "h_close", "h_open", "sb_close", "rb_open", "phi1_close",
+            "sb_open", "rb_close", "sa_close", "ra_open", "phi2_close")
+
+# pairs that must come in this order; the others may move against each other, so a reset may close
+# before or after the transfer, and a sample may close anywhere between h opening and its reset opening
+ORDER = (("sa_open", "ra_close"), ("sa_open", "h_close"), ("h_close", "h_open"), ("h_open", "sb_close"),
+         ("ra_close", "rb_open"), ("sb_close", "rb_open"), ("rb_open", "phi1_close"), ("phi1_close", "sb_open"),
+         ("sb_open", "rb_close"), ("h_open", "sa_close"), ("rb_close", "ra_open"), ("sa_close", "ra_open"),
+         ("ra_open", "phi2_close"))
+
+SWITCHES = ("ra", "rb", "sa", "sb")
 
 
 @dataclass
 class Phases:
     """Edge times within one period, from the clock rise (s).
 
-    Path A is reset while ra is closed and read from ra opening to sa
-    opening after the next rise. Path B is read from rb opening to sb
-    opening. h transfers both pre-holds just after sa, and q resets them
-    from q_close to q_open.
+    Path A is reset while ra is closed and reads from ra opening to sa
+    opening at the next rise. Path B reads from rb opening to sb opening.
+    Each pre-hold is joined to its x node while that node is still in
+    reset, and h transfers both pre-holds after sa has opened.
     """
 
-    sa_close: float
     sa_open: float
+    ra_close: float
     h_close: float
     h_open: float
-    ra_close: float
+    sb_close: float
     rb_open: float
     phi1_close: float
-    q_close: float
-    q_open: float
-    sb_close: float
     sb_open: float
     rb_close: float
+    sa_close: float
     ra_open: float
     phi2_close: float
     period: float = PERIOD
 
     def check(self):
-        times = [getattr(self, name) for name in SEQUENCE]
-        if times[0] < 0 or times[-1] >= self.period or np.any(np.diff(times) < 0):
-            raise MeasurementError(f"clock edges out of order: {dict(zip(SEQUENCE, times))}")
-        if not self.h_open <= self.q_close <= self.q_open:
-            raise MeasurementError("q must close after h and open before sb")
+        times = {name: getattr(self, name) for name in SEQUENCE}
+        if min(times.values()) < 0 or max(times.values()) >= self.period:
+            raise MeasurementError(f"clock edges outside one period: {times}")
+        wrong = [f"{earlier} after {later}" for earlier, later in ORDER if times[earlier] > times[later]]
+        if wrong:
+            raise MeasurementError(f"clock edges out of order: {', '.join(wrong)}")
 
     @property
     def window_a(self):
@@ -108,6 +115,11 @@ class Phases:
     def ra_duty(self):
         return (self.ra_open - self.ra_close) / self.period
 
+    def closed_at_rise(self):
+        """Switches closed just before the clock rise: those whose last edge in the period closes them."""
+        return {switch for switch in SWITCHES
+                if getattr(self, f"{switch}_close") > getattr(self, f"{switch}_open")}
+
     def taps(self):
         """Times and signs at which aop - aon enters A - B for the held sample after the next rise."""
         return [(self.sa_open + self.period, 1.0), (self.ra_open, -1.0), (self.sb_open, -1.0), (self.rb_open, 1.0)]
@@ -117,11 +129,12 @@ class Phases:
 class Hold:
     """CDS capacitors (F), switch charges (V), ra line coupling (V and V s).
 
-    cds is the series capacitor of each path and hold the held output's own
-    load. sample_step_a and sample_step_b are the differential pre-hold
-    levels with no signal, hold_step the settled held output less the
-    crossed sum, r_coupling its level while ra is closed and r_skew the area
-    of its spike at ra closing.
+    cds is the series capacitor of each path, x_parasitic the rest of its x
+    node, pre_hold the pre-hold and hold the held output's own load.
+    sample_step_a and sample_step_b are the differential pre-hold levels
+    with no signal, hold_step the settled held output less the crossed sum,
+    r_coupling its level while ra is closed and r_skew the area of its
+    spike at ra closing.
     """
 
     cds: float
@@ -135,18 +148,14 @@ class Hold:
     r_skew: float = 0.0
 
     @property
-    def x_division(self):
-        return self.cds / (self.cds + self.x_parasitic)
-
-    @property
     def sample_division(self):
-        """Pre-hold sample per volt of aop - aon over the window, C_A / (C_A + C_X + C_p)."""
+        """Pre-hold per volt of aop - aon over the window, C_A / (C_A + C_x + C_p)."""
         return self.cds / (self.cds + self.x_parasitic + self.pre_hold)
 
     @property
     def window_load(self):
-        """Load of the CDS on aop with one path in reset and the other reading."""
-        return self.cds + self.cds * (1 - self.x_division)
+        """Load of the CDS on aop with one path reading and the other in reset, C_B + C_A (1 - d)."""
+        return self.cds + self.cds * (1 - self.sample_division)
 
     @property
     def factor(self):
@@ -232,8 +241,8 @@ def capacitances(core, hold):
 def projection(closed):
     """Node voltages from the free ones, for the set of closed switches.
 
-    A reset grounds its x at vcm, q grounds both pre-holds, and a sample
-    joins x to its pre-hold.
+    A reset grounds its x node at vcm, and a sample joins the pre-hold to
+    its x node, so a pre-hold joined to an x node in reset is grounded too.
     """
     group = list(range(5))
     if "sa" in closed:
@@ -242,11 +251,9 @@ def projection(closed):
         group[PB] = XB
     grounded = set()
     if "ra" in closed:
-        grounded.add(group[XA])
+        grounded.add(XA)
     if "rb" in closed:
-        grounded.add(group[XB])
-    if "q" in closed:
-        grounded.update({group[PA], group[PB]})
+        grounded.add(XB)
     free = sorted(set(group) - grounded)
     matrix = np.zeros((5, len(free)))
     for node in range(5):
@@ -260,9 +267,9 @@ def switched_sample(core, phases, hold, steps):
 
     The state is the high-pass memory, the current behind the output pole,
     the five node voltages of one side and a constant 1 for the input.
-    Between edges the nodes follow C dn/dt = i on the free ones; when a
-    switch closes, each joined group keeps its charge and a reset node goes
-    to vcm. The period's map gives the periodic steady state, and the
+    Between edges the nodes follow C dn/dt = i on the free ones. When a
+    switch closes, each joined group keeps its charge and a node in reset
+    goes to vcm. The period's map gives the periodic steady state, and the
     pre-holds are read when h closes.
     """
     phases.check()
@@ -291,30 +298,27 @@ def switched_sample(core, phases, hold, steps):
         return kick
 
     edges = [(getattr(phases, name), order, name) for order, name in enumerate(SEQUENCE)]
-    edges.append((phases.q_close, SEQUENCE.index("h_open") + 0.5, "q_close"))
     edges += [(time, -1, level) for time, level in steps]
     if any(time < 0 or time >= phases.period for time, _, _ in edges):
         raise MeasurementError("input steps must lie within one period")
     edges.sort(key=lambda edge: edge[:2])
-    changes = {"sa_close": ("sa", True), "sa_open": ("sa", False), "ra_close": ("ra", True),
-               "ra_open": ("ra", False), "rb_close": ("rb", True), "rb_open": ("rb", False),
-               "sb_close": ("sb", True), "sb_open": ("sb", False), "q_close": ("q", True),
-               "q_open": ("q", False)}
 
-    level, closed, time = steps[-1][1], {"rb"}, 0.0
+    level, closed, time = steps[-1][1], phases.closed_at_rise(), 0.0
     period_map, to_read = np.eye(8), None
     for when, _, what in edges + [(phases.period, None, "end")]:
         period_map = exponential(generator(level, closed), when - time) @ period_map
         time = when
+        if not isinstance(what, str):
+            level = what
+            continue
+        switch, _, edge = what.partition("_")
         if what == "h_close":
             to_read = period_map.copy()
-        elif what in changes:
-            switch, close = changes[what]
-            closed = closed | {switch} if close else closed - {switch}
-            if close:
-                period_map = joined(closed) @ period_map
-        elif not isinstance(what, str):
-            level = what
+        elif switch in SWITCHES and edge == "close":
+            closed = closed | {switch}
+            period_map = joined(closed) @ period_map
+        elif switch in SWITCHES:
+            closed = closed - {switch}
 
     # with no output conductance the output's DC level is free, and any periodic state gives the same samples
     steady = np.linalg.lstsq(np.eye(7) - period_map[:7, :7], period_map[:7, 7], rcond=1e-12)[0]

@@ -113,9 +113,9 @@ def fit_core(folder):
     return core, error
 
 
-PHASE_EDGES = ("clk_rise_s", "sa_close_s", "sa_open_s", "h_close_s", "h_open_s", "ra_close_s", "rb_open_s",
-               "phi2_open_s", "phi1_close_s", "q_close_s", "clk_fall_s", "q_open_s", "sb_close_s", "sb_open_s",
-               "rb_close_s", "ra_open_s", "phi1_open_s", "phi2_close_s")
+PHASE_EDGES = ("clk_rise_s", "sa_open_s", "ra_close_s", "h_close_s", "h_open_s", "sb_close_s", "rb_open_s",
+               "phi2_open_s", "phi1_close_s", "clk_fall_s", "sb_open_s", "rb_close_s", "sa_close_s", "ra_open_s",
+               "phi1_open_s", "phi2_close_s")
 
 
 def fit_phases(folder):
@@ -130,7 +130,7 @@ def fit_phases_log(path):
     if not (times["rb_open"] < times["phi2_open"] < times["phi1_close"]
             and times["ra_open"] < times["phi1_open"] < times["phi2_close"]):
         raise MeasurementError(f"chopper edges out of order: {times}")
-    phases = model.Phases(**{name: times[name] for name in model.SEQUENCE + ("q_close",)})
+    phases = model.Phases(**{name: times[name] for name in model.SEQUENCE})
     phases.check()
     return phases
 
@@ -212,7 +212,9 @@ def figures(parameters, temperature):
         "c_x_ff": hold.x_parasitic * 1e15,
         "c_pre_pf": hold.pre_hold * 1e12,
         "c_ht_pf": hold.hold * 1e12,
+        "c_noise_out_pf": (core.output_capacitance - hold.window_load + hold.cds) * 1e12,
         "sample_division": hold.sample_division,
+        "window_ns": phases.window * 1e9,
         "window_a_ns": phases.window_a * 1e9,
         "window_b_ns": phases.window_b * 1e9,
         "ra_duty_pct": phases.ra_duty * 100,
@@ -287,9 +289,9 @@ def check_log(name, text, code):
         raise SimulationError(f"{name}: ngspice exited with {code}")
 
 
-def simulate(folder, root, header, netlist):
-    """The block runs and the channel transient, one ngspice at a time."""
-    for name in BLOCKS + ("gain",):
+def simulate(names, folder, root, header, netlist):
+    """The given decks, one ngspice at a time."""
+    for name in names:
         finish(name, *start(name, folder, root, header, netlist), folder)
 
 
@@ -311,22 +313,25 @@ def save(path, parameters, values):
 
 
 def main():
+    # the model's figures are printed before the channel transient, so that a failed channel run
+    # still leaves them in the bench's log
     try:
         settings = environment()
         folder = Path(settings["SIGNOFF_DIR"])
-        simulate(folder, Path.cwd(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+        decks = (folder, Path.cwd(), settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+        simulate(BLOCKS, *decks)
         parameters = fit(folder)
         temperature = float(settings["SIGNOFF_TEMP"]) + 273.15
         values = figures(parameters, temperature)
+        save(folder / "model_fit.json", parameters, values)
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        simulate(("gain",), *decks)
         measured, refusal, (estimate, movement) = transistor_gain(folder / "gain", float(settings["SIGNOFF_VDD"]))
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
-    save(folder / "model_fit.json", parameters, values)
-    model_gain = values["model_gain_db"]
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if refusal is not None:
@@ -336,7 +341,7 @@ def main():
         return 0
     transistor = extract.gain_db(measured)
     print(f"transistor_gain_db = {transistor:.6g}")
-    print(f"gain_error_db = {abs(model_gain - transistor):.6g}")
+    print(f"gain_error_db = {abs(values['model_gain_db'] - transistor):.6g}")
     return 0
 
 

@@ -21,9 +21,9 @@ DRAWS = 1000
 OVERDRIVE = 0.25
 # kit V_T sigma of sg13_lv_nmos is 3.9 mV um over sqrt(W L)
 NMOS_VT_SIGMA = 3.9e-3
-# a pre-hold's pedestal holds the charge of its reset and its sample switch, both 2 um by 0.5 um; it is
+# a pre-hold's pedestal holds the charge of its reset and its sample switch, both 3 um by 0.5 um; it is
 # drawn whole with the sigma of one, as if the two were fully correlated
-SWITCH_AREAS = {"sample": 2 * 0.5, "hold": 3 * 0.5, "chopper": 15 * 0.5}
+SWITCH_AREAS = {"sample": 3 * 0.5, "hold": 3 * 0.5, "chopper": 15 * 0.5}
 
 
 def load(path):
