@@ -16,7 +16,6 @@ vpd pd_source 0 pwl(0 0 2u {vdd} {release} {vdd} {release + 100p} 0)
 xpd_buffer pd pd_source vdd_bench 0 sg13g2_buf_2
 
 * the sequencer's outputs from kit buffers on its own rail: the cds hold and the bypass end at 4.5 us
-vdd_dig vdd_dig 0 pwl(0 0 2u {vdd})
 vseq_hold seq_hold_source 0 pwl(0 0 2u {vdd} 4.5u {vdd} 4.5001u 0)
 vseq_bypass seq_bypass_source 0 pwl(0 0 2u {vdd} 4.5u {vdd} 4.5001u 0)
 vseq_valid seq_valid_source 0 0
@@ -24,10 +23,12 @@ xseq_hold cds_hold seq_hold_source vdd_dig 0 sg13g2_buf_1
 xseq_bypass lpf_bypass_seq seq_bypass_source vdd_dig 0 sg13g2_buf_1
 xseq_valid valid_seq seq_valid_source vdd_dig 0 sg13g2_buf_1
 
-* the clock generator in the tree still drives the cds of the q switches, so kit-buffered pulses with
-* the timing of the new cds stand in for it; its instance, with the ports below, replaces them
+* the clock generator in the tree still has the q lines that the cds no longer has, so kit-buffered
+* pulses with the new timing stand in for it; its instance below, with a sg13g2_buf_1 on clk_seq as the
+* sequencer's clock load, replaces them and the vdd_dig source
 * xdut clk pd cds_hold lpf_bypass_seq valid_seq clk_seq rst_n vdd_dig phi1 phi1_b phi2 phi2_b ra ra_b rb rb_b
 * + sa sa_b sb sb_b h h_b lpf_bypass lpf_bypass_b valid pd_b vdd 0 clockgen
+vdd_dig vdd_dig 0 pwl(0 0 2u {vdd})
 vsa sa_source 0 pulse(0 {vdd} 2.020u 0.2n 0.2n 981n 2u)
 vsb sb_source 0 pulse(0 {vdd} 1.020u 0.2n 0.2n 981n 2u)
 vra ra_source 0 pulse(0 {vdd} 1.003u 0.2n 0.2n 1.067u 2u)
