@@ -16,21 +16,22 @@ vbyp byp 0 0
 vbypb bypb 0 {vdd}
 
 xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
-xamp ap an aop aon fp fn sink_in vbn vbp vpc vnc vdd 0 amp
+xamp ap an aop aon fp fn source_in vbn vpc vnc vdd 0 amp
 xservo aop aon fp fn byp bypb vbn vdd 0 servo
-xcmfb aop aon vcm sink_out pd pd_b vbn vdd 0 cmfb
+xcmfb aop aon vcm source_out pd pd_b vbn vdd 0 cmfb
 
 * tian probe
-vprobe sink_in sink_out dc 0 ac 1
-iprobe 0 sink_in dc 0 ac 0
+vprobe source_in source_out dc 0 ac 1
+iprobe 0 source_in dc 0 ac 0
 
-* cds load: path a always in reset, path b in reset with rswitch at 1 ohm and reading at 1e15
-ccds_ap aop vcm 1.5p
-ccds_an aon vcm 1.5p
-ccds_bp aop xp 1.5p
-ccds_bn aon xn 1.5p
-cx_p xp 0 30f
-cx_n xn 0 30f
+* cds load: path a always in reset, path b in reset with rswitch at 1 ohm and reading at 1e15 through
+* its pre-hold joined to x
+ccds_ap aop vcm 2.5p
+ccds_an aon vcm 2.5p
+ccds_bp aop xp 2.5p
+ccds_bn aon xn 2.5p
+cx_p xp 0 1.6p
+cx_n xn 0 1.6p
 rswitch_p xp vcm 1
 rswitch_n xn vcm 1
 
@@ -46,7 +47,7 @@ while state < 2
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 40 1 1g
-  let tv = -v(sink_out)/v(sink_in)
+  let tv = -v(source_out)/v(source_in)
   set voltage_plot = $curplot
   alter vprobe acmag=0
   alter iprobe acmag=1

@@ -21,10 +21,10 @@ rsource_n drive_n an 500
 xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
 xcore ap an aop aon vcm bypass bypass_b pd pd_b vbn vbp vpc vnc vdd 0 core
 
-* cds in its window: path a reads, path b in reset, samples, pre-hold resets and transfer open
+* cds in its window: path a reads through its pre-hold, path b in reset, transfer open
 vlow low 0 0
 vhigh high 0 {vdd}
-xcds aop aon outp outn vcm low high high low low high low high low high low high vdd 0 cds
+xcds aop aon outp outn vcm low high high low high low low high low high vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 

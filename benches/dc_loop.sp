@@ -20,9 +20,9 @@ rbypass_b_high bypb vdd 1
 rbypass_b_low bypb 0 1e15
 
 xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
-xamp ap an aop aon fp fn vsink vbn vbp vpc vnc vdd 0 amp
+xamp ap an aop aon fp fn vsource vbn vpc vnc vdd 0 amp
 xservo aop aon sp sn byp bypb vbn vdd 0 servo
-xcmfb aop aon vcm vsink pd pd_b vbn vdd 0 cmfb
+xcmfb aop aon vcm vsource pd pd_b vbn vdd 0 cmfb
 
 * tian probe, half the stimulus on each side
 vprobe_p fp sp dc 0 ac 0.5
@@ -30,13 +30,14 @@ vprobe_n fn sn dc 0 ac -0.5
 iprobe_p 0 fp dc 0 ac 0
 iprobe_n 0 fn dc 0 ac 0
 
-* cds load: path a always in reset, path b in reset with rswitch at 1 ohm and reading at 1e15
-ccds_ap aop vcm 1.5p
-ccds_an aon vcm 1.5p
-ccds_bp aop xp 1.5p
-ccds_bn aon xn 1.5p
-cx_p xp 0 30f
-cx_n xn 0 30f
+* cds load: path a always in reset, path b in reset with rswitch at 1 ohm and reading at 1e15 through
+* its pre-hold joined to x
+ccds_ap aop vcm 2.5p
+ccds_an aon vcm 2.5p
+ccds_bp aop xp 2.5p
+ccds_bn aon xn 2.5p
+cx_p xp 0 1.6p
+cx_n xn 0 1.6p
 rswitch_p xp vcm 1
 rswitch_n xn vcm 1
 

@@ -41,7 +41,7 @@ PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd v
 
 # the halves of each pair go to opposite ends of every channel, swapped from one channel to the next,
 # and their spines sit side by side, so that both halves carry about the same wiring capacitance
-PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn x y ta tb ta2 tb2".split()
+PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn ta tb tr ts ta2 tb2 tr2 ts2".split()
 PARTNER = dict(zip(PAIRS[::2], PAIRS[1::2])) | dict(zip(PAIRS[1::2], PAIRS[::2]))
 
 
@@ -88,30 +88,30 @@ pair = {"A": ("fn", "ap", "sa"), "B": ("fp", "an", "sb"), "D": ("vss", "vss", "v
 tail = {"A": ("sa", "vbn", "sa1"), "C": ("sa1", "vbn", "sa2"), "E": ("sa2", "vbn", "vss"),
         "B": ("sb", "vbn", "sb1"), "D": ("sb1", "vbn", "sb2"), "F": ("sb2", "vbn", "vss")}
 MOS_ROWS = [
-    ("nmos", [("DABBAABBAD", 13.5, 2, pair)]),
-    ("nmos", [("ABCDEFFEDCBAABCDEF", 5.3, 2, tail),
-              ("AB", 3.7, 4, {"A": ("ka", "vsink", "vss"), "B": ("kb", "vsink", "vss")}),
-              ("A", 1.85, 4, {"A": ("vsink", "vsink", "vss")}),
-              ("A", 1, 0.13, {"A": ("vsink", "pd", "vss")})]),
+    ("nmos", [("DABBAABBAABBAABBAABBAD", 13.5, 2, pair)]),
+    ("nmos", [("ABCDEFFEDCBAABCDEFFEDCBAABCDEF", 5.3, 2, tail),
+              ("AB", 2.7, 4, {"A": ("ka", "vbn", "vss"), "B": ("kb", "vbn", "vss")})]),
     ("nmos", [("ABBA", 16, 2, {"A": ("aop", "vnc", "ka"), "B": ("aon", "vnc", "kb")})]),
     ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp"), "B": ("aon", "lpf_bypass", "kn")}),
               ("AB", 4, 1, {"A": ("fp", "gp", "sp"), "B": ("fn", "gn", "sn")}),
               ("A", 0.8, 2, {"A": ("st", "vbn", "vss")}),
               ("A", 1, 0.13, {"A": ("sp", "lpf_bypass", "sn")})]),
-    ("nmos", [("ACBD", 8, 1, {"A": ("x", "aop", "ta"), "C": ("y", "vcm", "ta"),
-                              "B": ("x", "aon", "tb"), "D": ("y", "vcm", "tb")}),
-              ("AB", 0.8, 2, {"A": ("ta2", "vbn", "vss"), "B": ("tb2", "vbn", "vss")}),
-              ("AB", 2, 0.13, {"A": ("ta", "pd_b", "ta2"), "B": ("tb", "pd_b", "tb2")})]),
-    ("pmos", [("ABABABABABABABAB", 4, 2, {"A": ("fp", "vbp", "vdd"), "B": ("fn", "vbp", "vdd")})]),
+    ("nmos", [("ACDB", 16, 1, {"A": ("x", "aop", "ta"), "C": ("vsource", "vcm", "tr"),
+                               "B": ("x", "aon", "tb"), "D": ("vsource", "vcm", "ts")}),
+              ("ACDB", 1.3, 4, {"A": ("ta2", "vbn", "vss"), "C": ("tr2", "vbn", "vss"),
+                                "B": ("tb2", "vbn", "vss"), "D": ("ts2", "vbn", "vss")}),
+              ("ACDB", 1, 0.13, {"A": ("ta", "pd_b", "ta2"), "C": ("tr", "pd_b", "tr2"),
+                                 "B": ("tb", "pd_b", "tb2"), "D": ("ts", "pd_b", "ts2")})]),
+    ("pmos", [("ABBA" * 6, 2, 1, {"A": ("fp", "vsource", "vdd"), "B": ("fn", "vsource", "vdd")})]),
     ("pmos", [("ABBA", 20, 2, {"A": ("aop", "vpc", "fp"), "B": ("aon", "vpc", "fn")})]),
     ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "kp"), "B": ("aon", "lpf_bypass_b", "kn")}),
-              ("AB", 2, 1, {"A": ("x", "x", "vdd"), "B": ("y", "y", "vdd")}),
-              ("A", 2, 1, {"A": ("vsink", "x", "vdd")}),
-              ("AB", 1, 0.13, {"A": ("x", "pd_b", "vdd"), "B": ("y", "pd_b", "vdd")})]),
+              ("AB", 2.84, 1, {"A": ("x", "x", "vdd"), "B": ("vsource", "vsource", "vdd")}),
+              ("AB", 1, 0.13, {"A": ("x", "pd_b", "vdd"), "B": ("vsource", "pd_b", "vdd")})]),
 ]
 
-# rhigh strings, 16 units of R1 then 4 of R2 a side, then four degeneration units a side into st
-RES_PATTERN = "PN" * 20 + "STSTSTST"
+# rhigh strings, 16 units of R1 then 4 of R2 a side, four servo degeneration units a side into st,
+# then the cmfb's degeneration, two units across each pair's sources
+RES_PATTERN = "PN" * 20 + "STSTSTST" + "UVVU"
 RES_LENGTH = 128
 STRINGS = {
     "P": ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"],
@@ -119,13 +119,14 @@ STRINGS = {
 }
 EXTERNAL = {"aop", "aon", "gp", "gn", "kp", "kn"}
 DEGENERATION = {"S": "sp", "T": "sn"}
+ACROSS = {"U": ("ta", "tr"), "V": ("tb", "ts")}
 
 # mim units as (top plate, bottom plate, side)
 CS_SIDE = 64.24
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
         "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
         "G": ("gp", "gn", 9.2), "H": ("gn", "gp", 9.2)}
-CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "BA", "AB", "BA", "PN", "GH"]
+CAP_ROWS = ["AB", "BA"] * 5 + ["PN", "GH"]
 
 
 def mos(kind, w, l, x, y, nets):
@@ -209,6 +210,20 @@ def res_row(y):
     for letter in RES_PATTERN:
         place("rhigh", {"model": "res_rhigh", "w": "0.5u", "l": f"{RES_LENGTH}u", "b": "0"}, x, y)
         cx = x + 0.25
+        if letter in ACROSS:
+            top_net, bottom_net = ACROSS[letter]
+            vias("Via1", cx, high)
+            terminals.append((cx, high, top_net))
+
+            # the lower head turns below the row and rises in the gap beside its unit
+            vias("Via1", cx, low)
+            level = low - 1.2
+            riser = cx + RES_PITCH / 2
+            box("Metal2", cx - M2_WIDTH / 2, low + 0.15, cx + M2_WIDTH / 2, level - 0.15)
+            box("Metal2", cx - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
+            terminals.append((riser, level, bottom_net))
+            x += RES_PITCH
+            continue
         if letter in DEGENERATION:
             terminals.append((cx, high, DEGENERATION[letter]))
             vias("Via1", cx, high)
@@ -321,7 +336,7 @@ uses = {}
 for tracks, _ in channels + cap_channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spined = beside(net for net in uses if uses[net] > 1 or net in PORTS)
+spined = beside({net for net in uses if uses[net] > 1} | set(PORTS))
 spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spined)}
 levels = {net: [] for net in spined}
 pin_y = max(max(t.values()) for t, _ in channels + cap_channels) + 3.0
@@ -348,8 +363,9 @@ for tracks, ends in cap_channels:
         vias("Via4", spine_x[net], ty, 2)
         levels[net].append(ty)
 
+# a port that no device uses keeps only its pin
 for net, x in spine_x.items():
-    both = levels[net] + levels.get(PARTNER.get(net), [])
+    both = levels[net] + levels.get(PARTNER.get(net), []) or [pin_y]
     low = min(both) - 0.5
     high = pin_y + 0.5 if net in PORTS else max(both) + 0.5
     box("Metal4", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
