@@ -4,7 +4,7 @@
 * in power-down the gated clock rests high, ra, rb, sa and sb are closed and phi1 is closed
 
 * inverting stages are two-input gates with tied inputs, chosen so that each rests in power-down
-* with its off transistors stacked; single inverters leaked about 140 na more at fast_hot
+* with its off transistors stacked; single inverters put the whole ip at 320 na at fast_hot
 
 * gated rail
 xhead1 head_mid pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ min length, stacked for off current
@@ -12,8 +12,8 @@ xhead2 vdd_dig pd head_mid vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 
 * power-down and reset release
 xpdb pd_b pd pd vdd vss sg13g2_nor2_1
-* pd_b ramps over a few ns under the bias and core loads at slow_cold, and with the samples on it
-* ngspice stopped with "timestep too small" at the release; the clock logic has its own copy
+* pd_b ramps over a few ns under the bias and core loads at slow_cold. With the samples on it,
+* ngspice stopped with "timestep too small" at the release, so the clock logic has its own copy
 xpdn pd_n pd pd vdd vss sg13g2_nor2_1
 * the sequencer's own lpf_bypass (high in reset) tells that vdd_dig and its outputs are up, and seq_rst_n latches it
 xdigup dig_low seq_lpf_bypass seq_rst_n pd_b vdd vss sg13g2_o21ai_1
@@ -85,7 +85,7 @@ xphi2b phi2_b want_b rb_run late1_b vdd vss sg13g2_o21ai_1
 xphi2 phi2 phi2_b phi2_b vdd vss sg13g2_nor2_2
 xlate1_p late1_b phi1 vdd vdd sg13_lv_pmos w=0.15u l=2.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ slow rise sets the non-overlap, 2 ns at fast_hot
 xlate1_n late1_b phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast fall
-* both resets are closed in power-down, so the phases would latch either way; this pulls phi2 open
+* both resets are closed in power-down and the phases would latch either way, so this pulls phi2 open
 xlate1_pd late1_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as xlate1_n
 xlate2_p late2_b phi2 vdd vdd sg13_lv_pmos w=0.15u l=2.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ as xlate1_p
 xlate2_n late2_b phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as xlate1_n
