@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn) v(valid)
 save v(xdut.aop) v(xdut.aon) v(xdut.vcm) v(xdut.phi1) v(xdut.phi2) v(xdut.ra) v(xdut.rb) v(xdut.sa)
-save v(xdut.sb) v(xdut.q) v(xdut.h)
+save v(xdut.sb) v(xdut.h)
 tran 20n 54u
 let vin = v(shunt_p) - v(vicm_node)
 let out = v(outp) - v(outn)
@@ -30,8 +30,7 @@ let ra = v(xdut.ra)
 let rb = v(xdut.rb)
 let sa = v(xdut.sa)
 let sb = v(xdut.sb)
-let q = v(xdut.q)
 let h = v(xdut.h)
-wrdata wave.txt clk pd vin out valid aop aon vcm phi1 phi2 h q ra rb sa sb
+wrdata wave.txt clk pd vin out valid aop aon vcm phi1 phi2 h ra rb sa sb
 .endc
 .end

@@ -6,8 +6,8 @@ fosse-chop noise bench
 * gain of the clocked channel, as in the gain bench: +1 mV from the release, then 0 V
 ishunt vicm_node shunt_p pwl(0 1 33.1u 1 33.2u 0 54u 0)
 
-* static copy as in the CDS window: chopper in phi1, path A reading, path B in reset, samples, q and h
-* open, servo in place
+* static copy as in the CDS window: chopper in phi2, path A reading with its pre-hold joined, path B in reset
+* with its pre-hold apart, transfer open, servo in place
 * it has a supply of its own, since the fixture's supplies ramp from 0 and .noise takes the values at t = 0
 vdd_static vdd_static 0 {vdd}
 vicm_static vicm_static 0 {vicm}
@@ -15,12 +15,12 @@ vdiff_static vicm_static diff_static dc 0 ac 1
 rsource_static_p diff_static inp_static 100
 rsource_static_n vicm_static inn_static 100
 iref_static vdd_static iref_static dc 5u
-xchopper_static inp_static inn_static ap_static an_static vdd_static 0 0 vdd_static vdd_static 0 chopper
+xchopper_static inp_static inn_static ap_static an_static 0 vdd_static vdd_static 0 vdd_static 0 chopper
 xcore_static ap_static an_static aop_static aon_static vcm_static 0 vdd_static 0 vdd_static
 + vbn_static vbp_static vpc_static vnc_static vdd_static 0 core
 xbias_static iref_static 0 vdd_static vcm_static vbn_static vbp_static vpc_static vnc_static vdd_static 0 bias
-xcds_static aop_static aon_static outn_static outp_static vcm_static 0 vdd_static vdd_static 0 0 vdd_static 0 vdd_static
-+ 0 vdd_static 0 vdd_static vdd_static 0 cds
+xcds_static aop_static aon_static outp_static outn_static vcm_static 0 vdd_static vdd_static 0
++ vdd_static 0 0 vdd_static 0 vdd_static vdd_static 0 cds
 xload_static_p outp_static 0 cap_cmim w=11.5u l=11.5u
 xload_static_n outn_static 0 cap_cmim w=11.5u l=11.5u
 
