@@ -232,10 +232,10 @@ reason that it is still open, and the bench or run that covers it.
    * - R19
      - Symmetric nets of the drawn core carry extracted capacitances up to 49 fF apart.
      - minor
-     - Open. Routing the halves of each pair from opposite channel ends, row by row, brought aop and
-       aon within 1% on the two-path core, but not sa and sb, kp and kn, or gp and gn.
-     - capacitance of each pair in the core's extraction (``signoff/core.toml``); listed in
-       ``signoff/pending``
+     - The core is drawn as a left half and its mirror image with the nets of each pair exchanged.
+       Nets with devices in both halves cross on shielded jumpers, and sa and sb on the C_s tracks.
+       sa and sb are 0.49% apart and every other pair is within 0.02%.
+     - ``layout/pairs.py`` on the core's extraction (``signoff/core.toml``)
    * - R20
      - Zero input during the bypass leaves the C_s high-pass at rest, and two paths need matched
        pre-holds with one summed transfer, which divide the reading.

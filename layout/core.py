@@ -17,9 +17,10 @@ M2_WIDTH = 0.26
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.8
 SPINE_WIDTH = 0.8
-SPINE_PITCH = 2.0
+SPINE_PITCH = 1.6
 UNIT_GAP = 1.2
 GROUP_GAP = 2.0
+AXIS_GAP = 2.0
 RING_WIDTH = 0.3
 RING_MARGIN = 1.2
 NWELL_MARGIN = 0.5
@@ -38,25 +39,14 @@ HEAD = 0.55
 SHORT_GATE = 0.6
 
 PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd vss".split()
-
-# the halves of each pair go to opposite ends of every channel, swapped from one channel to the next,
-# and their spines sit side by side, so that both halves carry about the same wiring capacitance
-PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn ta tb tr ts ta2 tb2 tr2 ts2".split()
+PAIRS = "ap an aop aon fp fn sa sb sa1 sb1 sa2 sb2 ka kb kp kn gp gn sp sn ta tb tr ts ta2 tb2 tr2 ts2".split()
 PARTNER = dict(zip(PAIRS[::2], PAIRS[1::2])) | dict(zip(PAIRS[1::2], PAIRS[::2]))
-
-
-def beside(nets):
-    rank = {net: i for i, net in enumerate(PAIRS)}
-    return sorted(nets, key=lambda net: (net in rank, rank.get(net, 0) // 2, rank.get(net, 0) % 2, net))
-
-
-def order(nets, flip=False):
-    side = {net: 2 * ((i + flip) % 2) for i, net in enumerate(PAIRS)}
-    return sorted(nets, key=lambda net: (side.get(net, 1), net))
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
+half = layout.create_cell("half")
+mirrored = layout.create_cell("mirrored")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
@@ -66,318 +56,376 @@ LAYERS = {
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def vias(name, x, y, count=1, size=VIA, pitch=VIA_PITCH):
+def vias(cell, name, x, y, count=1, size=VIA, pitch=VIA_PITCH):
     start = -(count - 1) * pitch / 2
     for i in range(count):
         for j in range(count):
             cx, cy = x + start + i * pitch, y + start + j * pitch
-            box(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+            box(cell, name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+def place(cell, name, params, x, y):
+    device = layout.create_cell(name, "SG13_dev", params)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
 
 
-# device table, nets as (drain, gate, source)
+# device table of the left half, nets as (drain, gate, source)
+# The right half is the mirror image of the left with every net of a pair taken by its partner, which
+# gives both nets of a pair the same wiring. Devices on the axis carry shared nets only. The degeneration
+# bypass from sp to sn is split into a 0.5 um unit in each half, which LVS merges.
 pair = {"A": ("fn", "ap", "sa"), "B": ("fp", "an", "sb"), "D": ("vss", "vss", "vss")}
 tail = {"A": ("sa", "vbn", "sa1"), "C": ("sa1", "vbn", "sa2"), "E": ("sa2", "vbn", "vss"),
         "B": ("sb", "vbn", "sb1"), "D": ("sb1", "vbn", "sb2"), "F": ("sb2", "vbn", "vss")}
 MOS_ROWS = [
-    ("nmos", [("DABBAABBAABBAABBAABBAD", 13.5, 2, pair)]),
-    ("nmos", [("ABCDEFFEDCBAABCDEFFEDCBAABCDEF", 5.3, 2, tail),
-              ("AB", 2.7, 4, {"A": ("ka", "vbn", "vss"), "B": ("kb", "vbn", "vss")})]),
-    ("nmos", [("ABBA", 16, 2, {"A": ("aop", "vnc", "ka"), "B": ("aon", "vnc", "kb")})]),
-    ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp"), "B": ("aon", "lpf_bypass", "kn")}),
-              ("AB", 4, 1, {"A": ("fp", "gp", "sp"), "B": ("fn", "gn", "sn")}),
-              ("A", 0.8, 2, {"A": ("st", "vbn", "vss")}),
-              ("A", 1, 0.13, {"A": ("sp", "lpf_bypass", "sn")})]),
-    ("nmos", [("ACDB", 16, 1, {"A": ("x", "aop", "ta"), "C": ("vsource", "vcm", "tr"),
-                               "B": ("x", "aon", "tb"), "D": ("vsource", "vcm", "ts")}),
-              ("ACDB", 1.3, 4, {"A": ("ta2", "vbn", "vss"), "C": ("tr2", "vbn", "vss"),
-                                "B": ("tb2", "vbn", "vss"), "D": ("ts2", "vbn", "vss")}),
-              ("ACDB", 1, 0.13, {"A": ("ta", "pd_b", "ta2"), "C": ("tr", "pd_b", "tr2"),
-                                 "B": ("tb", "pd_b", "tb2"), "D": ("ts", "pd_b", "ts2")})]),
-    ("pmos", [("ABBA" * 6, 2, 1, {"A": ("fp", "vsource", "vdd"), "B": ("fn", "vsource", "vdd")})]),
-    ("pmos", [("ABBA", 20, 2, {"A": ("aop", "vpc", "fp"), "B": ("aon", "vpc", "fn")})]),
-    ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "kp"), "B": ("aon", "lpf_bypass_b", "kn")}),
-              ("AB", 2.84, 1, {"A": ("x", "x", "vdd"), "B": ("vsource", "vsource", "vdd")}),
-              ("AB", 1, 0.13, {"A": ("x", "pd_b", "vdd"), "B": ("vsource", "pd_b", "vdd")})]),
+    ("nmos", [("DABBAABBAAB", 13.5, 2, pair)], []),
+    ("nmos", [("ABCDEFFEDCBAACE", 5.3, 2, tail), ("A", 2.7, 4, {"A": ("ka", "vbn", "vss")})],
+     [("S", 0.8, 2, {"S": ("st", "vbn", "vss")})]),
+    ("nmos", [("AA", 16, 2, {"A": ("aop", "vnc", "ka")})], []),
+    ("nmos", [("A", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp")}),
+              ("A", 4, 1, {"A": ("fp", "gp", "sp")}),
+              ("A", 0.5, 0.13, {"A": ("sp", "lpf_bypass", "sn")})], []),
+    ("nmos", [("AC", 16, 1, {"A": ("x", "aop", "ta"), "C": ("vsource", "vcm", "tr")}),
+              ("AC", 1.3, 4, {"A": ("ta2", "vbn", "vss"), "C": ("tr2", "vbn", "vss")}),
+              ("AC", 1, 0.13, {"A": ("ta", "pd_b", "ta2"), "C": ("tr", "pd_b", "tr2")})], []),
+    ("pmos", [("ABBAABBAABBA", 2, 1, {"A": ("fp", "vsource", "vdd"), "B": ("fn", "vsource", "vdd")})], []),
+    ("pmos", [("AA", 20, 2, {"A": ("aop", "vpc", "fp")})],
+     [("XY", 2.84, 1, {"X": ("x", "x", "vdd"), "Y": ("vsource", "vsource", "vdd")})]),
+    ("pmos", [("A", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "kp")})],
+     [("XY", 1, 0.13, {"X": ("x", "pd_b", "vdd"), "Y": ("vsource", "pd_b", "vdd")})]),
 ]
 
-# rhigh strings, 16 units of R1 then 4 of R2 a side, four servo degeneration units a side into st,
-# then the cmfb's degeneration, two units across each pair's sources
-RES_PATTERN = "PN" * 20 + "STSTSTST" + "UVVU"
+# rhigh units of the left half: the aop string (16 units of R1, then 4 of R2), four servo
+# degeneration units into st, and the cmfb's degeneration, two units across ta and tr
+RES_PATTERN = "P" * 20 + "SSSS" + "UU"
 RES_LENGTH = 128
-STRINGS = {
-    "P": ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"],
-    "N": ["aon"] + [f"r1n{k}" for k in range(1, 16)] + ["gn"] + [f"r2n{k}" for k in range(1, 4)] + ["kn"],
-}
-EXTERNAL = {"aop", "aon", "gp", "gn", "kp", "kn"}
-DEGENERATION = {"S": "sp", "T": "sn"}
-ACROSS = {"U": ("ta", "tr"), "V": ("tb", "ts")}
+STRING = ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"]
+EXTERNAL = {"aop", "gp", "kp"}
 
 # mim units as (top plate, bottom plate, side)
+# The C_s rows span both halves so that LVS sees the crossing of their plates. The other units are
+# drawn in the left half.
 CS_SIDE = 64.24
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
-        "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
-        "G": ("gp", "gn", 9.2), "H": ("gn", "gp", 9.2)}
-CAP_ROWS = ["AB", "BA"] * 5 + ["PN", "GH"]
+        "P": ("kp", "kn", 53.7), "G": ("gp", "gn", 9.2)}
+CS_ROWS = ["ABAB", "BABA"] * 2 + ["ABAB"]
+HALF_CAPS = "PG"
+CAP_START = 1.2
 
 
-def mos(kind, w, l, x, y, nets):
-    place(kind, {"model": f"sg13_lv_{kind}", "w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+def mos(cell, kind, w, l, x, y, nets):
+    place(cell, kind, {"model": f"sg13_lv_{kind}", "w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
     drain, gate, source = nets
     terminals = []
     for sx, net in ((x + STRIPE, source), (x + 2 * GATE_START + l - STRIPE, drain)):
-        box("Metal1", sx - PAD / 2, y + w - PAD, sx + PAD / 2, y + w)
-        vias("Via1", sx, y + w - PAD / 2)
-        terminals.append((sx, y + w - PAD / 2, net))
+        box(cell, "Metal1", sx - PAD / 2, y + w - PAD, sx + PAD / 2, y + w)
+        vias(cell, "Via1", sx, y + w - PAD / 2)
+        terminals.append((sx, y + w - PAD / 2, net, cell))
 
     # gate head above the channel, moved aside on short gates to clear the drain wires
     gate_left = x + GATE_START
-    box("GatPoly", gate_left, y + w, gate_left + l, y + w + HEAD)
+    box(cell, "GatPoly", gate_left, y + w, gate_left + l, y + w + HEAD)
     gx = gate_left + l / 2
     if l < SHORT_GATE:
         gx = x - 0.45
-        box("GatPoly", gx - 0.15, y + w + 0.25, gate_left + l, y + w + HEAD)
+        box(cell, "GatPoly", gx - 0.15, y + w + 0.25, gate_left + l, y + w + HEAD)
     gy = y + w + 0.4
-    box("Cont", gx - CONT / 2, gy - CONT / 2, gx + CONT / 2, gy + CONT / 2)
-    box("Metal1", gx - 0.15, gy - 0.17, gx + 0.15, gy + 0.17)
-    vias("Via1", gx, gy)
-    terminals.append((gx, gy, gate))
+    box(cell, "Cont", gx - CONT / 2, gy - CONT / 2, gx + CONT / 2, gy + CONT / 2)
+    box(cell, "Metal1", gx - 0.15, gy - 0.17, gx + 0.15, gy + 0.17)
+    vias(cell, "Via1", gx, gy)
+    terminals.append((gx, gy, gate, cell))
     return terminals
 
 
-def ring(x1, y1, x2, y2, kind):
+# tie ring of the left half, open at the axis where its mirror image closes it
+def ring(y1, y2, kind):
     width = RING_WIDTH
-    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
-             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
-    for sx1, sy1, sx2, sy2 in sides:
-        box("Activ", sx1, sy1, sx2, sy2)
-        box("Metal1", sx1, sy1, sx2, sy2)
+    for x1, sy1, x2, sy2 in ((0, y1, axis, y1 + width), (0, y2 - width, axis, y2), (0, y1, width, y2)):
+        box(half, "Activ", x1, sy1, x2, sy2)
+        box(half, "Metal1", x1, sy1, x2, sy2)
 
-        # contacts stop short of the corners
-        along = sx2 - sx1 > sy2 - sy1
-        start, end = (sx1, sx2) if along else (sy1, sy2)
-        span = end - start - 2 * (width + 0.26)
-        count = int(span / CONT_PITCH) + 1
-        first = start + width + 0.26 + (span - (count - 1) * CONT_PITCH) / 2
-        for i in range(count):
-            t = first + i * CONT_PITCH
-            cx, cy = (t, (sy1 + sy2) / 2) if along else ((sx1 + sx2) / 2, t)
-            box("Cont", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2)
+    # contacts stop short of the corners and sit half a pitch from the axis
+    span = y2 - y1 - 2 * (width + 0.26)
+    count = int(span / CONT_PITCH) + 1
+    first = y1 + width + 0.26 + (span - (count - 1) * CONT_PITCH) / 2
+    spots = [(width / 2, first + i * CONT_PITCH) for i in range(count)]
+    count = int((axis - CONT_PITCH / 2 - width - 0.26) / CONT_PITCH) + 1
+    for cy in (y1 + width / 2, y2 - width / 2):
+        spots += [(axis - CONT_PITCH / 2 - i * CONT_PITCH, cy) for i in range(count)]
+    for cx, cy in spots:
+        box(half, "Cont", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2)
 
-    if kind == "p":
-        outer = db.DBox(x1 - SD_MARGIN, y1 - SD_MARGIN, x2 + SD_MARGIN, y2 + SD_MARGIN)
-        inner = db.DBox(x1 + width + SD_MARGIN, y1 + width + SD_MARGIN,
-                        x2 - width - SD_MARGIN, y2 - width - SD_MARGIN)
+    if kind == "nmos":
+        outer = db.DBox(-SD_MARGIN, y1 - SD_MARGIN, axis, y2 + SD_MARGIN)
+        inner = db.DBox(width + SD_MARGIN, y1 + width + SD_MARGIN, axis, y2 - width - SD_MARGIN)
         region = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
-        top.shapes(layer["pSD"]).insert(region)
+        half.shapes(layer["pSD"]).insert(region)
     else:
-        box("NWell", x1 - NWELL_MARGIN, y1 - NWELL_MARGIN, x2 + NWELL_MARGIN, y2 + NWELL_MARGIN)
+        box(half, "NWell", -NWELL_MARGIN, y1 - NWELL_MARGIN, axis, y2 + NWELL_MARGIN)
 
 
-def mos_row(kind, groups, y):
+def mos_row(kind, groups, centre, y):
     x = RING_MARGIN + RING_WIDTH
     base = y + RING_WIDTH + RING_MARGIN
     terminals = []
     for pattern, w, l, nets in groups:
         for letter in pattern:
-            terminals += mos(kind, w, l, x, base, nets[letter])
+            terminals += mos(half, kind, w, l, x, base, nets[letter])
             x += l + 2 * GATE_START + UNIT_GAP
         x += GROUP_GAP - UNIT_GAP
-    height = max(w for _, w, _, _ in groups) + HEAD + RING_MARGIN
-    top_edge = base + height + RING_WIDTH
-    ring(0, y, x - GROUP_GAP + RING_MARGIN + RING_WIDTH, top_edge, "p" if kind == "nmos" else "n")
+    end = x + sum(AXIS_GAP + l + 2 * GATE_START for _, _, l, _ in centre)
+    top_edge = base + max(w for _, w, _, _ in groups + centre) + HEAD + RING_MARGIN + RING_WIDTH
     tie = (RING_WIDTH + 0.15, top_edge - RING_WIDTH / 2)
-    vias("Via1", *tie)
-    terminals.append((*tie, "vss" if kind == "nmos" else "vdd"))
-    return terminals, top_edge
+    vias(half, "Via1", *tie)
+    terminals.append((*tie, "vss" if kind == "nmos" else "vdd", half))
+    return terminals, top_edge, end
+
+
+# devices on the axis: one centred, or two with the second drawn as a mirror image
+def axis_row(kind, centre, base):
+    terminals = []
+    for pattern, w, l, nets in centre:
+        width = l + 2 * GATE_START
+        if len(pattern) == 1:
+            terminals += mos(top, kind, w, l, axis - width / 2, base, nets[pattern])
+            continue
+        x = axis - AXIS_GAP / 2 - width
+        terminals += mos(top, kind, w, l, x, base, nets[pattern[0]])
+        terminals += mos(mirrored, kind, w, l, x, base, nets[pattern[1]])
+    return terminals
 
 
 def res_row(y):
     terminals = []
     heads = {}
     feet = []
-    count = {"P": 0, "N": 0}
+    k = 0
     x = RING_MARGIN
     low, high = y - 0.28, y + RES_LENGTH + 0.28
     for letter in RES_PATTERN:
-        place("rhigh", {"model": "res_rhigh", "w": "0.5u", "l": f"{RES_LENGTH}u", "b": "0"}, x, y)
+        place(half, "rhigh", {"model": "res_rhigh", "w": "0.5u", "l": f"{RES_LENGTH}u", "b": "0"}, x, y)
         cx = x + 0.25
-        if letter in ACROSS:
-            top_net, bottom_net = ACROSS[letter]
-            vias("Via1", cx, high)
-            terminals.append((cx, high, top_net))
+        x += RES_PITCH
+        if letter == "U":
+            vias(half, "Via1", cx, high)
+            terminals.append((cx, high, "ta", half))
 
             # the lower head turns below the row and rises in the gap beside its unit
-            vias("Via1", cx, low)
+            vias(half, "Via1", cx, low)
             level = low - 1.2
             riser = cx + RES_PITCH / 2
-            box("Metal2", cx - M2_WIDTH / 2, low + 0.15, cx + M2_WIDTH / 2, level - 0.15)
-            box("Metal2", cx - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
-            terminals.append((riser, level, bottom_net))
-            x += RES_PITCH
+            box(half, "Metal2", cx - M2_WIDTH / 2, low + 0.15, cx + M2_WIDTH / 2, level - 0.15)
+            box(half, "Metal2", cx - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
+            terminals.append((riser, level, "tr", half))
             continue
-        if letter in DEGENERATION:
-            terminals.append((cx, high, DEGENERATION[letter]))
-            vias("Via1", cx, high)
-            vias("Via1", cx, low)
+        if letter == "S":
+            terminals.append((cx, high, "sp", half))
+            vias(half, "Via1", cx, high)
+            vias(half, "Via1", cx, low)
             feet.append(cx)
-            x += RES_PITCH
             continue
-        k = count[letter] = count[letter] + 1
-        nodes = STRINGS[letter]
+        k += 1
         first, second = (high, low) if k % 2 else (low, high)
-        for head, net in ((first, nodes[k - 1]), (second, nodes[k])):
+        for head, net in ((first, STRING[k - 1]), (second, STRING[k])):
+            vias(half, "Via1", cx, head)
             if net in EXTERNAL:
-                vias("Via1", cx, head)
-                terminals.append((cx, head, net))
+                terminals.append((cx, head, net, half))
             else:
-                heads.setdefault(net, []).append((cx, head, letter))
-        x += RES_PITCH
+                heads.setdefault(net, []).append((cx, head))
 
-    # series links, p string on metal2 outside the heads, n string on metal3 at the heads
-    for net, ends in heads.items():
-        (xa, head, letter), (xb, _, _) = ends
-        vias("Via1", xa, head)
-        vias("Via1", xb, head)
-        if letter == "P":
-            level = head + (1.2 if head > y else -1.2)
-            for xe in (xa, xb):
-                box("Metal2", xe - M2_WIDTH / 2, head - 0.15 * (1 if head > y else -1), xe + M2_WIDTH / 2, level)
-            box("Metal2", xa - M2_WIDTH / 2, level - 0.15, xb + M2_WIDTH / 2, level + 0.15)
-        else:
-            for xe in (xa, xb):
-                box("Metal2", xe - 0.2, head - 0.2, xe + 0.2, head + 0.2)
-                vias("Via2", xe, head)
-            box("Metal3", xa - 0.2, head - 0.15, xb + 0.2, head + 0.15)
+    # series links on metal2 outside the heads
+    for (xa, head), (xb, _) in heads.values():
+        up = 1 if head > y else -1
+        level = head + 1.2 * up
+        for xe in (xa, xb):
+            box(half, "Metal2", xe - M2_WIDTH / 2, head - 0.15 * up, xe + M2_WIDTH / 2, level)
+        box(half, "Metal2", xa - M2_WIDTH / 2, level - 0.15, xb + M2_WIDTH / 2, level + 0.15)
 
     # degeneration feet joined on metal2 below the row, taken up beside the last unit
     level = low - 1.2
     for xe in feet:
-        box("Metal2", xe - M2_WIDTH / 2, low + 0.15, xe + M2_WIDTH / 2, level)
+        box(half, "Metal2", xe - M2_WIDTH / 2, low + 0.15, xe + M2_WIDTH / 2, level)
     riser = feet[-1] + RES_PITCH / 2
-    box("Metal2", feet[0] - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
-    box("Metal2", riser - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, low + 0.15)
-    terminals.append((riser, low, "st"))
+    box(half, "Metal2", feet[0] - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
+    box(half, "Metal2", riser - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, low + 0.15)
+    terminals.append((riser, low, "st", half))
     return terminals, y + RES_LENGTH + 2.0, x
 
 
-def channel(terminals, y, flip):
-    nets = order({net for _, _, net in terminals}, flip)
-    tracks = {net: y + 1.0 + i * TRACK_PITCH for i, net in enumerate(nets)}
-    for x, y0, net in terminals:
+def channel(terminals, nets, y):
+    tracks = {net: y + 1.0 + i * TRACK_PITCH for i, net in enumerate(sorted(nets))}
+    drops(terminals, tracks)
+    return tracks, y + 1.0 + len(nets) * TRACK_PITCH + 1.0
+
+
+def drops(terminals, tracks):
+    for x, y0, net, cell in terminals:
         ty = tracks[net]
-        box("Metal2", x - M2_WIDTH / 2, y0 - 0.15, x + M2_WIDTH / 2, ty + 0.15)
-        vias("Via2", x, ty)
-    ends = {net: [x for x, _, n in terminals if n == net] for net in nets}
-    return tracks, ends, y + 1.0 + len(nets) * TRACK_PITCH + 1.0
+        box(cell, "Metal2", x - M2_WIDTH / 2, y0 - 0.15, x + M2_WIDTH / 2, ty + 0.15)
+        vias(cell, "Via2", x, ty)
 
 
-def cap_rows(y):
-    rows = []
-    for row, pattern in enumerate(CAP_ROWS):
-        nets = order({net for letter in pattern for net in CAPS[letter][:2]}, row % 2)
-        cy = y + 0.5 + (len(nets) - 1) * CAP_TRACK_PITCH + 4.1
-        tracks = {net: cy - 4.1 - i * CAP_TRACK_PITCH for i, net in enumerate(nets)}
-        ends = {net: [] for net in nets}
-        x = RING_MARGIN
-        for letter in pattern:
-            top_net, bottom_net, side = CAPS[letter]
-            place("cmim", {"model": "cap_cmim", "w": f"{side}u", "l": f"{side}u"}, x, cy)
-
-            # top plate strap, straight down to its track
-            sx = x + 3
-            ty = tracks[top_net]
-            box("TopMetal1", sx - STRAP_WIDTH / 2, cy + 1, sx + STRAP_WIDTH / 2, ty - 0.63)
-            vias("TopVia1", sx, ty, size=TOP_VIA)
-            ends[top_net].append(sx)
-
-            # bottom plate tab below the mim, then a strap of its own
-            bx = x + side - 2.5
-            ty = tracks[bottom_net]
-            box("Metal5", bx - 1.5, cy, bx + 1.5, cy - 3.3)
-            vias("TopVia1", bx, cy - 2.7, size=TOP_VIA)
-            box("TopMetal1", bx - STRAP_WIDTH / 2, cy - 2.0, bx + STRAP_WIDTH / 2, ty - 0.63)
-            vias("TopVia1", bx, ty, size=TOP_VIA)
-            ends[bottom_net].append(bx)
-            x += side + CAP_GAP
-        rows.append((tracks, ends))
-        y = cy + max(CAPS[letter][2] for letter in pattern) + 2.1
-    return rows, x
+def cap_row(cell, pattern, y, flip):
+    nets = sorted({net for letter in pattern for net in CAPS[letter][:2]}, reverse=flip)
+    cy = y + 0.5 + (len(nets) - 1) * CAP_TRACK_PITCH + 4.1
+    tracks = {net: cy - 4.1 - i * CAP_TRACK_PITCH for i, net in enumerate(nets)}
+    return tracks, cy, cy + max(CAPS[letter][2] for letter in pattern) + 2.1
 
 
-# stack of rows, each with its routing channel above it
+# units from the left edge; on a row that spans both halves the right ones are mirror images
+def cap_units(cell, pattern, cy, tracks):
+    ends = {net: [] for net in tracks}
+    count = len(pattern) // 2 if cell is top else len(pattern)
+    xs = [CAP_START]
+    for letter in pattern[:count - 1]:
+        xs.append(xs[-1] + CAPS[letter][2] + CAP_GAP)
+    xs += [2 * axis - x - CS_SIDE for x in reversed(xs[:len(pattern) - count])]
+    for i, (letter, x) in enumerate(zip(pattern, xs)):
+        top_net, bottom_net, side = CAPS[letter]
+        flip = i >= count
+        place(cell, "cmim", {"model": "cap_cmim", "w": f"{side}u", "l": f"{side}u"}, x, cy)
+
+        # top plate strap, straight down to its track
+        sx = x + side - 3 if flip else x + 3
+        ty = tracks[top_net]
+        box(cell, "TopMetal1", sx - STRAP_WIDTH / 2, cy + 1, sx + STRAP_WIDTH / 2, ty - 0.63)
+        vias(cell, "TopVia1", sx, ty, size=TOP_VIA)
+        ends[top_net].append(sx)
+
+        # bottom plate tab below the mim, then a strap of its own
+        bx = x + 2.5 if flip else x + side - 2.5
+        ty = tracks[bottom_net]
+        box(cell, "Metal5", bx - 1.5, cy, bx + 1.5, cy - 3.3)
+        vias(cell, "TopVia1", bx, cy - 2.7, size=TOP_VIA)
+        box(cell, "TopMetal1", bx - STRAP_WIDTH / 2, cy - 2.0, bx + STRAP_WIDTH / 2, ty - 0.63)
+        vias(cell, "TopVia1", bx, ty, size=TOP_VIA)
+        ends[bottom_net].append(bx)
+    return ends
+
+
+# left half: rows of devices, each with its routing channel above it
+rows = []
 channels = []
+reach = []
 y = 0.0
-right = 0.0
-for row, (kind, groups) in enumerate(MOS_ROWS):
-    terminals, y = mos_row(kind, groups, y)
-    right = max(right, max(x for x, _, _ in terminals) + RING_MARGIN + 1)
-    tracks, ends, y = channel(terminals, y + 1.0, row % 2)
-    channels.append((tracks, ends))
-terminals, y, res_right = res_row(y + 3.0)
-right = max(right, res_right)
-tracks, ends, y = channel(terminals, y + 1.0, len(MOS_ROWS) % 2)
-channels.append((tracks, ends))
+for kind, groups, centre in MOS_ROWS:
+    terminals, top_edge, end = mos_row(kind, groups, centre, y)
+    nets = {net for _, _, net, _ in terminals} | {net for *_, table in centre for device in table.values()
+                                                  for net in device}
+    tracks, next_y = channel(terminals, nets, top_edge + 1.0)
+    rows.append((kind, y, top_edge, centre, tracks))
+    channels.append((tracks, terminals))
+    reach.append(end)
+    y = next_y
+terminals, y, end = res_row(y + 3.0)
+tracks, y = channel(terminals, {net for _, _, net, _ in terminals}, y + 1.0)
+channels.append((tracks, terminals))
+reach.append(end)
 
-# mim array over the transistors
-cap_channels, cap_right = cap_rows(0.0)
-right = max(right, cap_right) + 2.0
+# mim array over the transistors, C_s first
+cap_channels = []
+y = 0.0
+for row, pattern in enumerate(CS_ROWS):
+    tracks, cy, y = cap_row(top, pattern, y, row % 2)
+    cap_channels.append((top, pattern, cy, tracks))
+tracks, cy, cap_top = cap_row(half, HALF_CAPS, y, False)
+cap_channels.append((half, HALF_CAPS, cy, tracks))
+reach.append(CAP_START + 2 * CS_SIDE + 1.5 * CAP_GAP)
+axis = max(reach)
 
-# vertical spines on metal4 join the channels, one per net
+# rings and devices on the axis, now that the axis is placed
+for kind, y0, top_edge, centre, tracks in rows:
+    ring(y0, top_edge, kind)
+    drops(axis_row(kind, centre, y0 + RING_WIDTH + RING_MARGIN), tracks)
+
+# a net needs a spine where it leaves its channel, is a port, or has devices in both halves
 uses = {}
-for tracks, _ in channels + cap_channels:
+for tracks, _ in channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spined = beside({net for net in uses if uses[net] > 1} | set(PORTS))
-spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spined)}
+for _, _, _, tracks in cap_channels:
+    for net in tracks:
+        uses[net] = uses.get(net, 0) + 1
+both = {net for net in uses if PARTNER.get(net) in uses}
+rank = {net: i for i, net in enumerate(PAIRS)}
+spined = sorted({net for net in uses if uses[net] > 1 or net in PORTS} | both,
+                key=lambda net: (rank.get(net, -1), net))
+spine_x = {net: -1.5 - i * SPINE_PITCH for i, net in enumerate(spined)}
 levels = {net: [] for net in spined}
-pin_y = max(max(t.values()) for t, _ in channels + cap_channels) + 3.0
 
-
-# both halves of a pair start at the same end, so that their tracks carry the same capacitance
-def span(net, tracks, ends):
-    nets = [net, PARTNER[net]] if PARTNER.get(net) in tracks else [net]
-    return [min(x for n in nets for x in ends[n])] + ends[net] + ([spine_x[net]] if net in spine_x else [])
-
-
-for tracks, ends in channels:
+# channel tracks of the left half; shared nets run to the axis to meet their mirror image
+for tracks, terminals in channels:
     for net, ty in tracks.items():
-        xs = span(net, tracks, ends)
-        box("Metal3", min(xs) - TRACK_WIDTH, ty - TRACK_WIDTH / 2, max(xs) + TRACK_WIDTH, ty + TRACK_WIDTH / 2)
+        xs = [x for x, _, n, cell in terminals if n == net and cell is half]
         if net in spine_x:
-            vias("Via3", spine_x[net], ty)
+            xs.append(spine_x[net])
+            vias(half, "Via3", spine_x[net], ty)
             levels[net].append(ty)
-for tracks, ends in cap_channels:
+        if net not in PARTNER:
+            xs.append(axis - TRACK_WIDTH)
+        box(half, "Metal3", min(xs) - TRACK_WIDTH, ty - TRACK_WIDTH / 2, max(xs) + TRACK_WIDTH, ty + TRACK_WIDTH / 2)
+
+# C_s tracks run from a net's spine in the left half to its spine in the right half
+for cell, pattern, cy, tracks in cap_channels:
+    ends = cap_units(cell, pattern, cy, tracks)
     for net, ty in tracks.items():
-        xs = span(net, tracks, ends)
-        half = CAP_TRACK_WIDTH / 2
-        box("Metal5", min(xs) - 1.0, ty - half, max(xs) + half, ty + half)
-        vias("Via4", spine_x[net], ty, 2)
+        if cell is top:
+            xs = [spine_x[net], 2 * axis - spine_x[PARTNER[net]]]
+            vias(top, "Via4", xs[1], ty, 2)
+            levels[PARTNER[net]].append(ty)
+        else:
+            xs = [spine_x[net]] + ends[net]
+        vias(cell, "Via4", spine_x[net], ty, 2)
         levels[net].append(ty)
+        box(cell, "Metal5", min(xs) - 1.0, ty - CAP_TRACK_WIDTH / 2, max(xs) + 1.0, ty + CAP_TRACK_WIDTH / 2)
 
-# a port that no device uses keeps only its pin
-for net, x in spine_x.items():
-    both = levels[net] + levels.get(PARTNER.get(net), []) or [pin_y]
-    low = min(both) - 0.5
-    high = pin_y + 0.5 if net in PORTS else max(both) + 0.5
-    box("Metal4", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+# other nets with devices in both halves cross on jumpers above the array, each pair between vss shields
+jumpers = [net for net in spined if net in both and net not in CAPS["A"][:2]]
+jump_y = cap_top + 2.0
+pin_y = jump_y + (3 * len(jumpers) // 2 + 1) * TRACK_PITCH + 2.0
+for net in spined:
+    low = min(levels[net])
+    box(half, "Metal4", spine_x[net] - SPINE_WIDTH / 2, low - 0.5, spine_x[net] + SPINE_WIDTH / 2, pin_y + 0.5)
 
-# port pins on metal2 at the top of each spine
-for net in PORTS:
-    x = spine_x[net]
-    vias("Via3", x, pin_y, 2)
-    vias("Via2", x, pin_y, 2)
-    box("Metal3", x - 0.4, pin_y - 0.4, x + 0.4, pin_y + 0.4)
+# mirror image of the left half
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans()))
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))))
+top.insert(db.DCellInstArray(mirrored.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))))
+
+edge = min(spine_x.values())
+lines = []
+for first, second in zip(jumpers[::2], jumpers[1::2]):
+    lines += [("vss", edge, 2 * axis - edge), (first, spine_x[first], 2 * axis - spine_x[second]),
+              (second, spine_x[second], 2 * axis - spine_x[first])]
+lines.append(("vss", edge, 2 * axis - edge))
+for i, (net, x1, x2) in enumerate(lines):
+    ty = jump_y + i * TRACK_PITCH
+    box(top, "Metal3", x1 - TRACK_WIDTH, ty - TRACK_WIDTH / 2, x2 + TRACK_WIDTH, ty + TRACK_WIDTH / 2)
+    for x in (spine_x[net], 2 * axis - spine_x[PARTNER.get(net, net)]):
+        vias(top, "Via3", x, ty)
+
+# port pads on the spines of the left half, so that every pad has its mirror image
+for net in spined:
+    if net in PORTS:
+        vias(half, "Via3", spine_x[net], pin_y, 2)
+        vias(half, "Via2", spine_x[net], pin_y, 2)
+        for name in ("Metal3", "Metal2"):
+            box(half, name, spine_x[net] - 0.4, pin_y - 0.4, spine_x[net] + 0.4, pin_y + 0.4)
+
+# one pin a port
+pins = {net: x for net, x in spine_x.items() if net in PORTS}
+pins |= {net: 2 * axis - pins[PARTNER[net]] for net in PORTS if net not in pins and PARTNER.get(net) in pins}
+
+# a port that no device uses keeps only its pin, on the axis
+unused = [net for net in PORTS if net not in pins]
+pins |= {net: axis + 2.0 * (i - (len(unused) - 1) / 2) for i, net in enumerate(unused)}
+for net, x in pins.items():
     for name in ("Metal2", "Metal2.pin"):
-        box(name, x - 0.4, pin_y - 0.4, x + 0.4, pin_y + 0.4)
+        box(top, name, x - 0.4, pin_y - 0.4, x + 0.4, pin_y + 0.4)
     top.shapes(layer["Metal2.text"]).insert(db.DText(net, db.DTrans(x, pin_y)))
 
+top.flatten(-1, True)
 layout.write(sys.argv[1])

@@ -23,4 +23,4 @@ for source, colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 480, 1200)
+view.save_image(sys.argv[2], 600, 740)
