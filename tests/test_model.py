@@ -327,38 +327,149 @@ def test_input_noise_of_a_white_spectrum_and_the_samples():
 
 # fit and parsing
 
-def known_core(servo_rate=0.0):
-    return model.Core(transconductance=290e-6, output_capacitance=3.1e-12, coupling_capacitance=60e-12,
-                      output_conductance=0.8e-6, output_pole=2 * np.pi * 24e6, servo_rate=servo_rate)
+def fitted_twin(core, load):
+    # the analytic core's partial fractions, with no servo: Y_f = G_m w_p s / ((s + w_c)(s + w_p))
+    gm, corner, pole = core.transconductance, core.corner, core.output_pole
+    residues = [(gm * pole * corner / (corner - pole), 0.0), (gm * pole * pole / (pole - corner), 0.0)]
+    return model.FittedCore([(-corner, 0.0), (-pole, 0.0)], residues, [], [], core.output_capacitance - load,
+                            core.output_conductance, load)
 
 
-@pytest.mark.parametrize("servo_rate", [0.0, 2e4])
-def test_transfer_fit_recovers_a_known_core(servo_rate):
-    core = known_core(servo_rate)
-    frequency = np.logspace(5, np.log10(20e6), 48)
-    factor, linear, constant, parasitic = model_bench.fit_transfer(frequency, core.transfer(frequency))
-    output = 0.8e-6 / 3.1e-12
-    assert factor == pytest.approx(290e-6 / 3.1e-12, rel=1e-6)
-    assert linear == pytest.approx(core.corner + output, rel=1e-6)
-    assert constant == pytest.approx(core.corner * output + 290e-6 * servo_rate / 3.1e-12, rel=1e-6)
-    assert parasitic == pytest.approx(2 * np.pi * 24e6, rel=1e-6)
+def known_fitted_core():
+    # a forward pair and two real poles, and an own admittance with a servo-like lag
+    return model.FittedCore(forward_poles=[(-2 * np.pi * 300e3, 0.0), (-2 * np.pi * 3e6, 0.0),
+                                           (-2 * np.pi * 30e6, 2 * np.pi * 20e6)],
+                            forward_residues=[(-60.0, 0.0), (-200.0, 0.0), (3.0e4, -1.0e4)],
+                            own_poles=[(-2 * np.pi * 200e3, 0.0), (-2 * np.pi * 5e6, 0.0)],
+                            own_residues=[(0.6, 0.0), (-4.0, 0.0)],
+                            own_capacitance=0.38e-12, output_conductance=0.3e-6, load=3.5e-12)
 
 
-@pytest.mark.xfail(reason="the 1 to 3 MHz band reads C_o with the servo's term and the parasitic pole in it, "
-                          "and G_m comes out 1.7% low; the fit needs a core with more poles (open)", strict=True)
+def state_transfer(core, frequency):
+    dynamics, drive, feedback, output, direct = core.states()
+    found = []
+    for value in np.atleast_1d(frequency):
+        s = 2j * np.pi * value
+        response = np.linalg.solve(s * np.eye(len(dynamics)) - dynamics, np.stack([drive, feedback], axis=1))
+        found.append(output @ response[:, 0] / (s * core.output_capacitance - output @ response[:, 1] - direct))
+    return np.array(found)
+
+
+@pytest.mark.parametrize("core", [lossy_core(), known_fitted_core()])
+def test_states_give_the_transfer(core):
+    frequency = np.array([30e3, 500e3, 1.5e6, 12e6])
+    assert state_transfer(core, frequency) == pytest.approx(core.transfer(frequency), rel=1e-9)
+
+
+def test_fitted_core_switches_as_its_analytic_twin():
+    phases, hold = edge_phases(), series_hold()
+    twin = fitted_twin(lossy_core(), hold.window_load)
+    frequency = np.array([100e3, 1e6, 10e6])
+    assert twin.transfer(frequency) == pytest.approx(lossy_core().transfer(frequency), rel=1e-12)
+    assert model.gain(twin, phases, hold) == pytest.approx(model.gain(lossy_core(), phases, hold), rel=1e-9)
+    assert model.unswitched_gain(twin, phases, hold) == pytest.approx(
+        model.unswitched_gain(lossy_core(), phases, hold), rel=1e-9)
+
+
+def test_vector_fit_recovers_known_poles_and_residues():
+    core = known_fitted_core()
+    frequency = np.logspace(4, np.log10(50e6), 121)
+    poles, residues, constant, slope = model_bench.vector_fit(frequency, core.own_admittance(frequency), pairs=1,
+                                                              constant=True, slope=True)
+    order = np.argsort([pole[0] for pole in poles])[::-1]
+    assert np.array(poles)[order] == pytest.approx(np.array(core.own_poles), rel=1e-6)
+    assert np.array(residues)[order] == pytest.approx(np.array(core.own_residues), rel=1e-5)
+    assert constant == pytest.approx(0.3e-6, rel=1e-4)
+    assert slope == pytest.approx(0.38e-12, rel=1e-6)
+    found = model.rational(poles, residues, 2j * np.pi * frequency) + constant + 2j * np.pi * frequency * slope
+    assert found == pytest.approx(core.own_admittance(frequency), rel=1e-6)
+
+
+def test_vector_fit_of_a_complex_pair():
+    core = known_fitted_core()
+    frequency = np.logspace(4, np.log10(50e6), 121)
+    poles, residues, _, _ = model_bench.vector_fit(frequency, core.forward(frequency), pairs=2)
+    assert len(poles) == 3
+    pair = [index for index, pole in enumerate(poles) if pole[1] > 1.0]
+    assert len(pair) == 1
+    assert poles[pair[0]] == pytest.approx((-2 * np.pi * 30e6, 2 * np.pi * 20e6), rel=1e-6)
+    assert residues[pair[0]] == pytest.approx((3.0e4, -1.0e4), rel=1e-5)
+    assert model.rational(poles, residues, 2j * np.pi * frequency) == pytest.approx(core.forward(frequency), rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [np.full(121, np.nan), np.zeros(121), np.ones(5)])
+def test_vector_fit_fails_on_garbled_sweeps(values):
+    frequency = np.logspace(4, np.log10(50e6), len(values))
+    with pytest.raises(MeasurementError):
+        model_bench.vector_fit(frequency, values)
+
+
+def write_sweep(path, frequency, values):
+    rows = "\n".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequency, values))
+    path.write_text("frequency re im\n" + rows + "\n")
+
+
+def write_core_sweeps(folder, core, forward_scale=1.0, own_scale=1.0):
+    # the parked cds loads the core through its reset switch, 2 kohm in series with C_B
+    frequency = np.logspace(4, np.log10(50e6), 121)
+    s = 2j * np.pi * frequency
+    load = s * 1.0e-12 + s * 2.5e-12 / (1 + s * 2e3 * 2.5e-12)
+    loaded = own_scale * core.own_admittance(frequency) + load
+    write_sweep(folder / "core_transfer.txt", frequency, forward_scale * core.forward(frequency) / loaded)
+    write_sweep(folder / "core_impedance.txt", frequency, 1 / loaded)
+    write_sweep(folder / "core_own.txt", frequency, 1 / core.own_admittance(frequency))
+    return frequency
+
+
 def test_core_fit_from_its_sweeps(tmp_path):
-    core = known_core(2e4)
-    frequency = np.logspace(5, np.log10(20e6), 61)
-    for name, values in (("core_transfer.txt", core.transfer(frequency)),
-                         ("core_impedance.txt", 1 / core.admittance(frequency))):
-        rows = "\n".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequency, values))
-        (tmp_path / name).write_text("frequency re im\n" + rows + "\n")
-    found, error = model_bench.fit_core(tmp_path)
-    assert found.output_capacitance == pytest.approx(3.1e-12, rel=2e-3)
-    assert found.transconductance == pytest.approx(290e-6, rel=2e-3)
-    assert found.corner == pytest.approx(core.corner, rel=0.02)
-    assert found.servo_rate == pytest.approx(2e4, rel=0.05)
-    assert error < 0.01
+    core = known_fitted_core()
+    frequency = write_core_sweeps(tmp_path, core)
+    found, error = model_bench.fit_core(tmp_path, 3.5e-12)
+    assert error < 1e-5
+    assert found.own_capacitance == pytest.approx(0.38e-12, rel=1e-5)
+    assert found.output_capacitance == pytest.approx(3.88e-12, rel=1e-5)
+    assert found.transfer(frequency) == pytest.approx(core.transfer(frequency), rel=1e-5)
+    assert found.transconductance == pytest.approx(np.abs(core.forward(500e3)), rel=1e-5)
+
+
+def zigzag_fit_error(folder, transfer_step, own_step):
+    core = known_fitted_core()
+    frequency = write_core_sweeps(folder, core)
+    s = 2j * np.pi * frequency
+    loaded = core.own_admittance(frequency) + s * 1.0e-12 + s * 2.5e-12 / (1 + s * 2e3 * 2.5e-12)
+    zigzag = np.where(np.arange(len(frequency)) % 2 == 0, 1.0, -1.0)
+    write_sweep(folder / "core_transfer.txt", frequency, core.forward(frequency) / loaded * (1 + transfer_step * zigzag))
+    write_sweep(folder / "core_own.txt", frequency, (1 + own_step * zigzag) / core.own_admittance(frequency))
+    return model_bench.fit_core(folder, 3.5e-12)[1]
+
+
+@pytest.mark.parametrize("steps", [(0.02, 0.005), (0.005, 0.02)])
+def test_core_fit_error_is_the_worse_fit(tmp_path, steps):
+    # the transfer and the bare core's impedance zigzag from point to point, each alone and then both
+    forward = zigzag_fit_error(tmp_path, steps[0], 0.0)
+    own = zigzag_fit_error(tmp_path, 0.0, steps[1])
+    assert min(forward, own) > 1e-3
+    assert (forward > own) == (steps[0] > steps[1])
+    assert zigzag_fit_error(tmp_path, *steps) == pytest.approx(max(forward, own), rel=1e-6)
+
+
+def test_core_fit_fails_on_a_missing_or_mismatched_sweep(tmp_path):
+    frequency = write_core_sweeps(tmp_path, known_fitted_core())
+    write_sweep(tmp_path / "core_own.txt", frequency * 1.01, np.ones_like(frequency) * 1e6)
+    with pytest.raises(MeasurementError):
+        model_bench.fit_core(tmp_path, 3.5e-12)
+    (tmp_path / "core_own.txt").unlink()
+    with pytest.raises(MeasurementError):
+        model_bench.fit_core(tmp_path, 3.5e-12)
+
+
+def test_core_fit_with_a_negative_own_capacitance_fails(tmp_path):
+    core = known_fitted_core()
+    frequency = write_core_sweeps(tmp_path, core)
+    s = 2j * np.pi * frequency
+    write_sweep(tmp_path / "core_own.txt", frequency, 1 / (core.own_admittance(frequency) - s * 0.5e-12))
+    with pytest.raises(MeasurementError):
+        model_bench.fit_core(tmp_path, 3.5e-12)
 
 
 def test_cds_fit_from_its_log():
@@ -433,12 +544,12 @@ def test_failed_ngspice_status_fails():
 # transistor gain from the channel record
 
 def gain_record(gain, settle):
-    return channel_record([(26e-6, 0.0), (32e-6, 1e-3)], gain, settle=settle,
-                          release=3.02e-6, sleep=26.02e-6, wake=27.02e-6)
+    # the gain bench's stimulus: +1 mV from the release, then 0 V
+    return channel_record([(33.1e-6, 1e-3), (20.9e-6, 0.0)], gain, settle=settle, release=3.02e-6)
 
 
 def test_settled_channel_gives_its_gain(tmp_path):
-    write_wrdata(tmp_path / "wave.txt", gain_record(63.0, 0.25), model_bench.TRANSIENT)
+    write_wrdata(tmp_path / "wave.txt", gain_record(63.0, 0.1), model_bench.TRANSIENT)
     measured, refusal, (estimate, _) = model_bench.transistor_gain(tmp_path, VDD)
     assert refusal is None
     assert measured == pytest.approx(63.0, rel=1e-3)
@@ -460,8 +571,8 @@ def test_missing_channel_record_fails(tmp_path):
 
 # records of make model
 
-def write_fit(folder):
-    core = lossy_core()
+def write_fit(folder, core=None):
+    core = core or lossy_core()
     phases = edge_phases()
     hold = series_hold(r_skew=2e-13, hold_step=-20e-6)
     frequency = np.logspace(1, 8, 141)
@@ -482,6 +593,14 @@ def test_records_print_the_model_of_each_corner(tmp_path, capsys):
     assert f"gain {20 * np.log10(gain):.3f} dB" in output
     assert f"{5.0:10.1f} {gain * 5e-3 * 1e3:10.3f}" in output
     assert "1000 draws, seed 1" in output
+
+
+def test_records_read_a_fitted_core_back(tmp_path, capsys):
+    core, phases, hold = write_fit(tmp_path, known_fitted_core())
+    loaded = model_records.load(tmp_path / "typ" / "model_fit.json")[0]
+    assert isinstance(loaded, model.FittedCore)
+    assert model.gain(loaded, phases, hold) == pytest.approx(model.gain(core, phases, hold), rel=1e-12)
+    assert model_records.main([str(tmp_path), "typ"]) == 0
 
 
 def test_records_of_a_corner_with_no_fit_fail(tmp_path, capsys):

@@ -19,18 +19,18 @@ xcl_p aop 0 cap_cmim w=18.3u l=18.3u
 xcl_n aon 0 cap_cmim w=18.3u l=18.3u
 
 * each line is a static level for the ac states plus a pulse train for the transient, through kit
-* drivers; the clock rises at 1 us + k 2 us, and the order at each edge is the clock generator's
+* drivers; the clock rises at 1 us + k 2 us, and the edges are the clock generator's at typ
 .param ra_level=0 rb_level=0 sa_level=0 sb_level=0 h_level=0 swing=0
 vra_level ra_level 0 {ra_level * vdd}
 vrb_level rb_level 0 {rb_level * vdd}
 vsa_level sa_level 0 {sa_level * vdd}
 vsb_level sb_level 0 {sb_level * vdd}
 vh_level h_level 0 {h_level * vdd}
-vsa sa_source sa_level pulse(0 {swing * vdd} 2.020u 0.2n 0.2n 981n 2u)
-vsb sb_source sb_level pulse(0 {swing * vdd} 1.020u 0.2n 0.2n 981n 2u)
-vra ra_source ra_level pulse(0 {swing * vdd} 1.003u 0.2n 0.2n 1.067u 2u)
-vrb rb_source rb_level pulse(0 {swing * vdd} 2.003u 0.2n 0.2n 1.067u 2u)
-vh h_source h_level pulse(0 {swing * vdd} 1.005u 0.2n 0.2n 12n 2u)
+vsa sa_source sa_level pulse(0 {swing * vdd} 2.0225u 0.2n 0.2n 977.8n 2u)
+vsb sb_source sb_level pulse(0 {swing * vdd} 1.0225u 0.2n 0.2n 977.8n 2u)
+vra ra_source ra_level pulse(0 {swing * vdd} 1.0012u 0.2n 0.2n 1.0896u 2u)
+vrb rb_source rb_level pulse(0 {swing * vdd} 2.0012u 0.2n 0.2n 1.0896u 2u)
+vh h_source h_level pulse(0 {swing * vdd} 1.0024u 0.2n 0.2n 13n 2u)
 xsa sa sa_source vdd 0 sg13g2_buf_2
 xsa_b sa_b sa vdd 0 sg13g2_inv_2
 xh h h_source vdd 0 sg13g2_buf_2
@@ -94,7 +94,7 @@ let hold_ratio = real(v(outp) / v(aop))
 print hold_ratio
 
 * switching with no signal; aop, vcm and so the held outputs settle over about nine periods, so the
-* levels are read at ra opening at 20.07 us and at the rise at 21 us, between sa opening and h closing
+* levels are read at ra opening at 20.091 us and at the rise at 21 us, between sa opening and h closing
 alterparam rb_level=0
 alterparam sa_level=0
 alterparam h_level=0
@@ -106,13 +106,13 @@ let pre_a = v(xdut.pap) - v(xdut.pan)
 let pre_b = v(xdut.pbp) - v(xdut.pbn)
 let pre_side = v(xdut.pap) - v(vcm)
 let target_side = (v(xdut.pap) + v(xdut.pbn)) / 2
-meas tran sample_a find pre_a at=21.0045u
-meas tran sample_b find pre_b at=21.0045u
-meas tran held_closed find held at=20.06u
-meas tran held_open find held at=20.08u
-meas tran held_skew integ held from=20.06u to=20.08u
-meas tran side_pap find pre_side at=21.0045u
-meas tran side_target find target_side at=21.0045u
+meas tran sample_a find pre_a at=21.002u
+meas tran sample_b find pre_b at=21.002u
+meas tran held_closed find held at=20.081u
+meas tran held_open find held at=20.101u
+meas tran held_skew integ held from=20.081u to=20.101u
+meas tran side_pap find pre_side at=21.002u
+meas tran side_target find target_side at=21.002u
 meas tran side_outp find v(outp) at=21.019u
 let side_sample = side_pap
 let side_hold = side_outp - side_target

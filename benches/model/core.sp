@@ -39,13 +39,22 @@ xload_n outn 0 cap_cmim w=11.5u l=11.5u
 iprobe_p 0 aop dc 0 ac 0
 iprobe_n 0 aon dc 0 ac 0
 
+* a second core with no cds, for its own output admittance; the cds switches' on-resistance would
+* otherwise show in the admittance above a few MHz
+xbias_bare iref_bare pd pd_b vcm_bare vbn_bare vbp_bare vpc_bare vnc_bare vdd 0 bias
+iref_bare 0 iref_bare 5u
+xcore_bare vi vi aop_bare aon_bare vcm_bare bypass bypass_b pd pd_b vbn_bare vbp_bare vpc_bare vnc_bare vdd 0
++ core
+iprobe_bare_p 0 aop_bare dc 0 ac 0
+iprobe_bare_n 0 aon_bare dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * transfer from ap, an
-ac dec 20 100k 20meg
+ac dec 20 10k 50meg
 let re = real(v(aop) - v(aon))
 let im = imag(v(aop) - v(aon))
 wrdata core_transfer.txt re im
@@ -55,9 +64,19 @@ alter vdrive_p ac=0
 alter vdrive_n ac=0
 alter iprobe_p ac=0.5
 alter iprobe_n ac=-0.5
-ac dec 20 100k 20meg
+ac dec 20 10k 50meg
 let re = real(v(aop) - v(aon))
 let im = imag(v(aop) - v(aon))
 wrdata core_impedance.txt re im
+
+* the bare core's output impedance
+alter iprobe_p ac=0
+alter iprobe_n ac=0
+alter iprobe_bare_p ac=0.5
+alter iprobe_bare_n ac=-0.5
+ac dec 20 10k 50meg
+let re = real(v(aop_bare) - v(aon_bare))
+let im = imag(v(aop_bare) - v(aon_bare))
+wrdata core_own.txt re im
 .endc
 .end

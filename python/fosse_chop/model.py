@@ -15,6 +15,7 @@ from .waveform import MeasurementError
 
 PERIOD = 2e-6
 HARMONICS = 20000
+FAR_POLE = 5e9
 
 
 @dataclass
@@ -51,6 +52,99 @@ class Core:
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         return (s * self.output_capacitance + self.output_conductance
                 + self.transconductance * self.servo_rate / (s + self.corner))
+
+    def states(self):
+        """(A, B_u, B_v, C, D_v) of the current into the output, i = C x + D_v v, x' = A x + B_u u + B_v v."""
+        # an infinite pole is taken as one far above the harmonics that matter
+        pole = self.output_pole if np.isfinite(self.output_pole) else FAR_POLE
+        matrix = np.array([[-self.corner, 0.0], [-pole * self.transconductance, -pole]])
+        return (matrix, np.array([self.corner, pole * self.transconductance]), np.array([self.servo_rate, 0.0]),
+                np.array([0.0, 1.0]), -self.output_conductance)
+
+
+def rational(poles, residues, s):
+    """Sum of r / (s - p) over the poles, with the conjugate of each complex pair added."""
+    total = np.zeros_like(s, dtype=complex)
+    for (pole_re, pole_im), (residue_re, residue_im) in zip(poles, residues):
+        pole, residue = complex(pole_re, pole_im), complex(residue_re, residue_im)
+        total = total + residue / (s - pole)
+        if pole_im != 0:
+            total = total + residue.conjugate() / (s - pole.conjugate())
+    return total
+
+
+def realization(poles, residues=None, balanced=True):
+    """Real state matrices (A, B, C) of a pole and residue list, so that C (sI - A)^-1 B is the sum."""
+    size = sum(1 if imag == 0 else 2 for _, imag in poles)
+    matrix, drive, output = np.zeros((size, size)), np.zeros(size), np.zeros(size)
+    residues = residues if residues is not None else [(0.0, 0.0)] * len(poles)
+    # each state is scaled by its pole's magnitude, so that the rows of the nodes stay near those of the
+    # drive and the matrix exponential needs few squarings
+    row = 0
+    for (real, imag), (residue_re, residue_im) in zip(poles, residues):
+        scale = abs(complex(real, imag)) if balanced else 1.0
+        if imag == 0:
+            matrix[row, row], drive[row], output[row] = real, scale, residue_re / scale
+            row += 1
+        else:
+            matrix[row:row + 2, row:row + 2] = [[real, imag], [-imag, real]]
+            drive[row], output[row:row + 2] = 2.0 * scale, (residue_re / scale, residue_im / scale)
+            row += 2
+    return matrix, drive, output
+
+
+@dataclass
+class FittedCore:
+    """Core from rational fits of its short-circuit transadmittance and of its own output admittance.
+
+    Poles and residues are (real, imaginary) pairs in rad/s, one of each
+    complex pair. The current into the output is Y_f(s) u - Y_r(s) v, and
+    the core's own admittance is s C_own + G_o + Y_r(s). load is the CDS
+    with one path reading and the other in reset, which the transfer adds.
+    """
+
+    forward_poles: list
+    forward_residues: list
+    own_poles: list
+    own_residues: list
+    own_capacitance: float
+    output_conductance: float
+    load: float
+
+    @property
+    def output_capacitance(self):
+        return self.own_capacitance + self.load
+
+    def forward(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return rational(self.forward_poles, self.forward_residues, s)
+
+    def own_admittance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return s * self.own_capacitance + self.output_conductance + rational(self.own_poles, self.own_residues, s)
+
+    def admittance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.own_admittance(frequency) + s * self.load
+
+    def transfer(self, frequency):
+        return self.forward(frequency) / self.admittance(frequency)
+
+    @property
+    def transconductance(self):
+        """|Y_f| at f_ch."""
+        return float(np.abs(self.forward(1 / PERIOD)))
+
+    def states(self):
+        forward, forward_drive, forward_out = realization(self.forward_poles, self.forward_residues)
+        own, own_drive, own_out = realization(self.own_poles, self.own_residues)
+        size = len(forward) + len(own)
+        matrix = np.zeros((size, size))
+        matrix[:len(forward), :len(forward)] = forward
+        matrix[len(forward):, len(forward):] = own
+        return (matrix, np.concatenate([forward_drive, np.zeros(len(own))]),
+                np.concatenate([np.zeros(len(forward)), own_drive]), np.concatenate([forward_out, -own_out]),
+                -self.output_conductance)
 
 
 # edges in the order that the clock generator gives them, from the clock rise
@@ -265,8 +359,8 @@ def projection(closed):
 def switched_sample(core, phases, hold, steps):
     """Held output (A - B) / 2 for a periodic piecewise-constant input, with every switch of the CDS.
 
-    The state is the high-pass memory, the current behind the output pole,
-    the five node voltages of one side and a constant 1 for the input.
+    The state is the core's own, the five node voltages of one side and a
+    constant 1 for the input.
     Between edges the nodes follow C dn/dt = i on the free ones. When a
     switch closes, each joined group keeps its charge and a node in reset
     goes to vcm. The period's map gives the periodic steady state, and the
@@ -274,27 +368,28 @@ def switched_sample(core, phases, hold, steps):
     """
     phases.check()
     capacitance = capacitances(core, hold)
-
-    # an infinite pole is taken as one far above the harmonics that matter
-    pole = core.output_pole if np.isfinite(core.output_pole) else 1e4 / phases.period
+    dynamics, drive, feedback, output, direct = core.states()
+    order = len(dynamics)
+    nodes = slice(order, order + 5)
+    size = order + 6
 
     def nodal(closed):
         free = projection(closed)
         return free @ np.linalg.inv(free.T @ capacitance @ free) @ free.T
 
     def generator(level, closed):
-        matrix = np.zeros((8, 8))
-        matrix[0, 0], matrix[0, 2], matrix[0, 7] = -core.corner, core.servo_rate, core.corner * level
-        matrix[1, 0], matrix[1, 1] = -pole * core.transconductance, -pole
-        matrix[1, 7] = pole * core.transconductance * level
+        matrix = np.zeros((size, size))
+        matrix[:order, :order] = dynamics
+        matrix[:order, order + OUTPUT] = feedback
+        matrix[:order, -1] = drive * level
         response = nodal(closed)[:, OUTPUT]
-        matrix[2:7, 1] = response
-        matrix[2:7, 2] = -core.output_conductance * response
+        matrix[nodes, :order] = np.outer(response, output)
+        matrix[nodes, order + OUTPUT] = direct * response
         return matrix
 
     def joined(closed):
-        kick = np.eye(8)
-        kick[2:7, 2:7] = nodal(closed) @ capacitance
+        kick = np.eye(size)
+        kick[nodes, nodes] = nodal(closed) @ capacitance
         return kick
 
     edges = [(getattr(phases, name), order, name) for order, name in enumerate(SEQUENCE)]
@@ -304,7 +399,7 @@ def switched_sample(core, phases, hold, steps):
     edges.sort(key=lambda edge: edge[:2])
 
     level, closed, time = steps[-1][1], phases.closed_at_rise(), 0.0
-    period_map, to_read = np.eye(8), None
+    period_map, to_read = np.eye(size), None
     for when, _, what in edges + [(phases.period, None, "end")]:
         period_map = exponential(generator(level, closed), when - time) @ period_map
         time = when
@@ -321,9 +416,10 @@ def switched_sample(core, phases, hold, steps):
             closed = closed - {switch}
 
     # with no output conductance the output's DC level is free, and any periodic state gives the same samples
-    steady = np.linalg.lstsq(np.eye(7) - period_map[:7, :7], period_map[:7, 7], rcond=1e-12)[0]
+    free = size - 1
+    steady = np.linalg.lstsq(np.eye(free) - period_map[:free, :free], period_map[:free, free], rcond=1e-12)[0]
     state = to_read @ np.append(steady, 1.0)
-    return float((state[2 + PA] - state[2 + PB]) / 2)
+    return float((state[order + PA] - state[order + PB]) / 2)
 
 
 def gain(core, phases, hold):

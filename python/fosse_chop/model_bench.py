@@ -23,14 +23,13 @@ BLOCKS = ("core", "clock", "cds", "chopper", "noise")
 TRANSIENT = ("clk", "pd", "vin", "out")
 GAIN_LEVELS = (0.0, 1e-3)
 
-# fit band of the core transfer, over the harmonics that carry the window integral
-FIT_BAND = (100e3, 20e6)
-# the output capacitance is read where the admittance is capacitive, and the split of the output's
-# own pull is fitted below that
-CAPACITIVE_BAND = (1e6, 3e6)
-ADMITTANCE_BAND = (100e3, 3e6)
-# the fit's error is reported up to the 20th harmonic of f_ch
+# the core is fitted over the sweep, and its error is reported up to the 20th harmonic of f_ch
+FIT_BAND = (10e3, 50e6)
 ERROR_BAND = (100e3, 10e6)
+# pole pairs of each rational fit, and the scale of s in the fit
+PAIRS = 3
+SCALE = 2 * np.pi * 1e6
+ITERATIONS = 20
 
 
 class SimulationError(Exception):
@@ -50,67 +49,96 @@ def inside_band(frequency, band, least=8):
     return inside
 
 
-def fit_transfer(frequency, transfer, band=FIT_BAND):
-    """Gain factor G_m / C_o, the low quadratic s^2 + b_1 s + b_0 and the parasitic pole (rad/s).
+def partial_fractions(s, poles):
+    """Real basis of the partial fractions: one column a real pole, two a complex pair."""
+    columns = []
+    for pole in poles:
+        if pole.imag == 0:
+            columns.append(1 / (s - pole.real))
+        else:
+            columns += [1 / (s - pole) + 1 / (s - pole.conjugate()), 1j / (s - pole) - 1j / (s - pole.conjugate())]
+    return np.stack(columns, axis=1)
 
-    The model is A s / ((s^2 + b_1 s + b_0)(1 + s / w_p)), so s / H is a cubic
-    in s with real coefficients, fitted by weighted linear least squares.
-    The two low roots may be a complex pair, which the servo gives.
+
+def residues_of(poles, coefficients):
+    """(real, imaginary) residues from the real coefficients of partial_fractions."""
+    residues, column = [], 0
+    for pole in poles:
+        if pole.imag == 0:
+            residues.append((float(coefficients[column]), 0.0))
+            column += 1
+        else:
+            residues.append((float(coefficients[column]), float(coefficients[column + 1])))
+            column += 2
+    return residues
+
+
+def vector_fit(frequency, values, pairs=PAIRS, constant=False, slope=False, iterations=ITERATIONS):
+    """Poles and residues (rad/s) of a rational fit, with its constant and s coefficient.
+
+    Vector fitting with relative weights: the poles start as pairs spread
+    over the sweep and are moved to the zeros of the weighting function at
+    each pass. A pole that lands in the right half plane is mirrored.
     """
-    inside = inside_band(frequency, band)
-    scale = 2 * np.pi * 1e6
-    s = 2j * np.pi * frequency[inside] / scale
-    target = s / transfer[inside]
-    basis = np.stack([s ** power for power in range(4)], axis=1) / np.abs(target)[:, None]
-    weighted = target / np.abs(target)
-    coefficients = np.linalg.lstsq(np.concatenate([basis.real, basis.imag]),
-                                   np.concatenate([weighted.real, weighted.imag]), rcond=None)[0]
-    roots = np.roots(coefficients[::-1]) * scale
-    if np.any(roots.real >= 0):
-        raise MeasurementError(f"core transfer has a pole in the right half plane: {roots}")
-    roots = roots[np.argsort(np.abs(roots))]
-    if abs(roots[2].imag) > 1e-6 * abs(roots[2].real):
-        raise MeasurementError(f"core transfer's highest pole is not real: {roots}")
-    parasitic = -roots[2].real
-    linear, constant = float(-(roots[0] + roots[1]).real), float((roots[0] * roots[1]).real)
-    factor = scale ** 2 / (parasitic * coefficients[3])
-    return factor, linear, constant, parasitic
+    s = 2j * np.pi * np.asarray(frequency, dtype=float) / SCALE
+    values = np.asarray(values, dtype=complex)
+    if len(s) < 4 * pairs + 2 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise MeasurementError("sweep too short or not finite for the rational fit")
+    span = np.log10(np.abs(s[[0, -1]]))
+    poles = -np.logspace(*span, pairs) * (0.01 + 1j)
+    weight = 1 / np.abs(values)
+    extra = [np.ones_like(s)] * constant + [s] * slope
+
+    def solve(columns):
+        matrix = columns * weight[:, None]
+        return np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
+                               np.concatenate([(values * weight).real, (values * weight).imag]), rcond=None)[0]
+
+    for _ in range(iterations):
+        basis = partial_fractions(s, poles)
+        known = np.concatenate([basis] + [column[:, None] for column in extra], axis=1)
+        weighting = solve(np.concatenate([known, -values[:, None] * basis], axis=1))[known.shape[1]:]
+        matrix, drive, _ = model.realization([(pole.real, pole.imag) for pole in poles], balanced=False)
+        zeros = np.linalg.eigvals(matrix - np.outer(drive, weighting))
+        zeros = np.where(zeros.real > 0, -zeros.conjugate(), zeros)
+        zeros = np.where(np.abs(zeros.imag) < 1e-9 * np.abs(zeros), zeros.real + 0j, zeros)
+        poles = np.sort_complex(zeros[zeros.imag >= 0])
+
+    if np.any(poles.real >= 0):
+        raise MeasurementError(f"rational fit has a pole on the imaginary axis: {poles * SCALE}")
+    basis = partial_fractions(s, poles)
+    coefficients = solve(np.concatenate([basis] + [column[:, None] for column in extra], axis=1))
+    residues = residues_of(poles, coefficients[:basis.shape[1]] * SCALE)
+    tail = list(coefficients[basis.shape[1]:])
+    offset = float(tail.pop(0)) if constant else 0.0
+    capacitance = float(tail.pop(0)) / SCALE if slope else 0.0
+    return [(float(pole.real * SCALE), float(pole.imag * SCALE)) for pole in poles], residues, offset, capacitance
 
 
-def fit_core(folder):
-    """Core from its transfer and output admittance.
+def fit_core(folder, load):
+    """Core from its transfer and output impedance under the parked CDS, and the bare core's impedance.
 
-    The transfer fixes G_m / C_o, the low quadratic and the parasitic pole,
-    and C_o is the admittance's capacitance in its capacitive band. What is
-    left is how the output's own pull splits between G_o and the servo's
-    pull on the pair's memory, which is the G_o whose admittance best
-    matches the measured one below the capacitive band.
+    H / Z is the core's short-circuit transadmittance whatever its load, and
+    the bare core gives its own admittance, so the CDS switches' resistance
+    stays out of both. load is the parked CDS's capacitance. The error is
+    the larger of the two fits' relative errors up to the 20th harmonic.
     """
     frequency, transfer = read_sweep(folder / "core_transfer.txt")
-    factor, linear, constant, parasitic = fit_transfer(frequency, transfer)
     swept, impedance = read_sweep(folder / "core_impedance.txt")
-    admittance = 1 / impedance
-    capacitive = inside_band(swept, CAPACITIVE_BAND, least=1)
-    capacitance = float(np.mean(admittance[capacitive].imag / (2 * np.pi * swept[capacitive])))
-    if capacitance <= 0 or factor <= 0:
-        raise MeasurementError("core output capacitance or transconductance not positive")
-    transconductance = factor * capacitance
-
-    def core_for(conductance):
-        corner = linear - conductance / capacitance
-        servo = (capacitance * constant - conductance * corner) / transconductance
-        return model.Core(transconductance, capacitance, transconductance / (2 * corner), conductance, parasitic,
-                          servo)
-
-    # the C_s corner must stay positive, so G_o stays below C_o b_1
-    below = inside_band(swept, (ADMITTANCE_BAND[0], CAPACITIVE_BAND[0]), least=4)
-    candidates = capacitance * linear * np.linspace(-1, 1, 2001)[:-1]
-    errors = [np.max(np.abs(core_for(value).admittance(swept[below]) / admittance[below] - 1))
-              for value in candidates]
-    core = core_for(candidates[int(np.argmin(errors))])
-    inside = (frequency >= ERROR_BAND[0]) & (frequency <= ERROR_BAND[1])
-    error = float(np.max(np.abs(core.transfer(frequency[inside]) / transfer[inside] - 1)))
-    return core, error
+    bare, own_impedance = read_sweep(folder / "core_own.txt")
+    if not (np.array_equal(frequency, swept) and np.array_equal(frequency, bare)):
+        raise MeasurementError("core sweeps on different frequencies")
+    inside = inside_band(frequency, FIT_BAND)
+    forward_poles, forward_residues, _, _ = vector_fit(frequency[inside], (transfer / impedance)[inside])
+    own_poles, own_residues, conductance, capacitance = vector_fit(
+        frequency[inside], 1 / own_impedance[inside], constant=True, slope=True)
+    if capacitance <= 0:
+        raise MeasurementError(f"core's own output capacitance {capacitance:.3g} F not positive")
+    core = model.FittedCore(forward_poles, forward_residues, own_poles, own_residues, capacitance, conductance, load)
+    inside = inside_band(frequency, ERROR_BAND)
+    errors = (np.abs(core.forward(frequency[inside]) * impedance[inside] / transfer[inside] - 1),
+              np.abs(core.own_admittance(frequency[inside]) * own_impedance[inside] - 1))
+    return core, float(max(np.max(error) for error in errors))
 
 
 PHASE_EDGES = ("clk_rise_s", "sa_open_s", "ra_close_s", "h_close_s", "h_open_s", "sb_close_s", "rb_open_s",
@@ -173,9 +201,9 @@ def fit_chopper(folder):
 
 def fit(folder):
     """Model parameters from the block runs in folder/<block>."""
-    core, fit_error = fit_core(folder / "core")
-    phases = fit_phases(folder / "clock")
     hold, steps = fit_hold(folder / "cds")
+    core, fit_error = fit_core(folder / "core", hold.window_load)
+    phases = fit_phases(folder / "clock")
     chopper = fit_chopper(folder / "chopper")
     spectrum = read_wrdata(folder / "noise" / "noise.txt", ("onoise_spectrum",), scale="frequency")
     return {"core": core, "phases": phases, "hold": hold, "chopper": chopper, "cds_steps": steps,
@@ -202,11 +230,7 @@ def figures(parameters, temperature):
         "gm_us": core.transconductance * 1e6,
         "c_out_pf": core.output_capacitance * 1e12,
         "c_own_pf": (core.output_capacitance - hold.window_load) * 1e12,
-        "c_s_pf": core.coupling_capacitance * 1e12,
-        "cs_corner_khz": core.corner / (2 * np.pi) / 1e3,
-        "g_out_us": core.output_conductance * 1e6,
-        "output_pole_mhz": core.output_pole / (2 * np.pi) / 1e6,
-        "servo_rate_krad_s": core.servo_rate / 1e3,
+        "g_out_us": float(core.admittance(1 / phases.period).real) * 1e6,
         "core_fit_error_pct": parameters["fit_error"] * 100,
         "c_series_pf": hold.cds * 1e12,
         "c_x_ff": hold.x_parasitic * 1e15,

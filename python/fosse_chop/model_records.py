@@ -30,7 +30,8 @@ def load(path):
     if not path.is_file():
         raise MeasurementError(f"{path}: no fit; run the model bench at that corner first")
     data = json.loads(path.read_text())
-    return (model.Core(**data["core"]), model.Phases(**data["phases"]), model.Hold(**data["hold"]),
+    kind = model.FittedCore if "forward_poles" in data["core"] else model.Core
+    return (kind(**data["core"]), model.Phases(**data["phases"]), model.Hold(**data["hold"]),
             data, np.array(data["noise_frequency"]), np.array(data["noise_density"]))
 
 
