@@ -9,22 +9,30 @@ channel's transient.
 Core
 ----
 
-The pair's current is the chopped input through the C_s high-pass, less the pull of the servo on
-the pair's memory m, and it is integrated on the output capacitance C_o behind the output's
-parasitic pole w_p:
+Each side of the core is described in differential mode by two admittances, both fitted as rational
+functions: the short-circuit transadmittance Y_f(s) from the chopped input u to the output current,
+and the core's own output admittance with its input held:
 
 .. math::
 
-   i = G_m (u - m), \qquad \dot m = w_c (u - m) + w_s v, \qquad w_c = \frac{G_m}{2 C_s}
+   i = Y_f(s) \, u - Y_r(s) \, v - G_o v, \qquad Y_o(s) = s C_\mathrm{own} + G_o + Y_r(s)
 
 .. math::
 
-   C_o \dot v = i - G_o v, \qquad
-   H(s) = \frac{G_m s}{(s C_o + G_o)(s + w_c) + G_m w_s} \cdot \frac{1}{1 + s / w_p}
+   Y_f(s) = \sum_k \frac{r_k}{s - p_k}, \qquad Y_r(s) = \sum_k \frac{q_k}{s - w_k}
 
-C_o includes the CDS load with one path reading and the other in reset, which is the state in which
-the core is fitted. The input u is a square wave whose levels change when each chopper phase closes,
-because the gates hold the old level through the non-overlap gap.
+with complex poles in conjugate pairs. Y_f holds the C_s high-pass of the split-source pair and the
+roll-off of the folded cascode, and Y_r holds the servo's network and the cascodes. Each pole is one
+real state (each pair two), scaled by the pole's magnitude so that the matrix exponentials below
+stay well conditioned. C_own is placed on aop beside the CDS, and the transfer of the core with the
+CDS parked (one path reading, the other in reset) is
+
+.. math::
+
+   H(s) = \frac{Y_f(s)}{s (C_\mathrm{own} + C_L) + G_o + Y_r(s)}
+
+The input u is a square wave whose levels change when each chopper phase closes, because the gates
+hold the old level through the non-overlap gap.
 
 CDS
 ---
@@ -44,10 +52,11 @@ path that reads:
 
 .. math::
 
-   C_L = C_B + C_A (1 - d), \qquad C_\mathrm{own} = C_o - C_L
+   C_L = C_B + C_A (1 - d)
 
-The switches change state at the edges below, measured from the clock rise. Path A reads from ra
-opening to sa opening, in phi2, and path B from rb opening to sb opening, in phi1.
+The switches change state at the edges below, measured from the clock rise (clock deck of the model
+bench at typ, schematic clock generator). Path A reads from ra opening to sa opening, in phi2, and
+path B from rb opening to sb opening, in phi1.
 
 .. list-table::
    :header-rows: 1
@@ -57,31 +66,31 @@ opening to sa opening, in phi2, and path B from rb opening to sb opening, in phi
      - typ (ns)
      - Effect
    * - sa opens
-     - 1.4
+     - 0.5
      - path A's pre-hold keeps its reading
    * - ra closes
-     - 3.2
+     - 1.2
      - x_A returns to vcm, so both series capacitors are in reset
    * - h closes, opens
-     - 5.2, 17.4
+     - 2.4, 15.6
      - the pre-holds are transferred onto the held outputs
    * - sb closes
-     - 20.2
+     - 22.5
      - path B's pre-hold joins x_B in reset and is reset with it
    * - rb opens
-     - 70.4
+     - 91.0
      - path B reads
    * - sb opens
-     - 1001.4
+     - 1000.6
      - path B's pre-hold keeps its reading
    * - rb closes
-     - 1003.2
+     - 1001.3
      - x_B returns to vcm
    * - sa closes
-     - 1020.2
+     - 1022.7
      - path A's pre-hold joins x_A in reset
    * - ra opens
-     - 1070.4
+     - 1091.1
      - path A reads
 
 Between edges the free nodes n follow the output current, with P the projection of the free nodes
@@ -97,7 +106,7 @@ When a switch closes, each joined group keeps its charge and a node in reset goe
 
    n^+ = P (P^T C P)^{-1} P^T C \, n^-
 
-The state (m, the current behind w_p and the five nodes) is carried over one period by matrix
+The state (the core's own states and the five nodes) is carried over one period by matrix
 exponentials between edges and by these maps at the edges. The fixed point of the period map is
 the periodic steady state, and the pre-holds are read when h closes.
 
@@ -129,7 +138,7 @@ the core's transfer times the input's Fourier coefficients c_k, which the bench 
    G_u = -\frac{d}{2} \left[\Delta_A - \Delta_B\right]
 
 The difference between G and G_u is what the resets do to aop's level between the windows, which
-G_o turns into a slope in the next window.
+the core's own admittance turns into a slope in the next window.
 
 Offset and tone
 ---------------
@@ -210,8 +219,8 @@ and the error when valid rises at count N_V is a^(N_V - N_B).
 
 The model leaves out the servo's re-centring after its bypass (any drift of aop - aon is read as
 offset), the amplifier's slewing and output swing, the mismatch of the core, the chopper's
-on-resistance at the input, and clock coupling other than that of the ra lines onto the held
-outputs.
+on-resistance at the input, clock coupling other than that of the ra lines onto the held outputs,
+and the part of the transfer switches' charge and leakage that follows the signal.
 
 Fit
 ---
@@ -224,14 +233,18 @@ Fit
      - Circuit
      - Parameters
    * - ``benches/model/core.sp``
-     - bias and core, driven through 500 ohm, CDS parked as in phi1
-     - G_m / C_o and the three poles from the transfer (100 kHz to 20 MHz), C_o from the output
-       impedance (1 to 3 MHz)
+     - bias and core, driven through 500 ohm, CDS parked as in phi1, and a second bias and core
+       with no CDS
+     - Y_f from the transfer and output impedance of the first, Y_o from the output impedance of
+       the second (10 kHz to 50 MHz)
    * - ``benches/model/clock.sp``
-     - phase lines with the chopper and the CDS as their loads
-     - edge times of sa, sb, ra, rb, h, phi1 and phi2 at both clock edges
+     - clock generator from a kit-buffered clock, with the chopper and the CDS as its loads and
+       the sequencer's outputs from kit buffers
+     - edge times of sa, sb, ra, rb, h, phi1 and phi2 at both clock edges, two periods after
+       cds_hold falls
    * - ``benches/model/cds.sp``
-     - CDS on a stand-in amplifier output through rhigh, phases from kit drivers
+     - CDS on a stand-in amplifier output through rhigh, phases from kit drivers at the clock
+       generator's typ edges
      - C_A, C_x, C_p and C_ht from four AC states at 10 kHz, switch charges and ra coupling
        after ten periods of a transient
    * - ``benches/model/chopper.sp``
@@ -252,76 +265,165 @@ the load of aop with one and with both paths in reset. Then
    C_p = \frac{C_A}{r_s} - C_A - C_x, \quad
    C_{ht} = \frac{C_A}{r_h} - C_A - C_x - 2 C_p
 
-The transfer s / H is a cubic in s with real coefficients, so it is fitted by weighted linear
-least squares. The split of the output's own pull between G_o and w_s is the one whose admittance
-best matches the measured one from 100 kHz to 1 MHz.
+With H the transfer and Z the output impedance of the first core, H / Z is Y_f whatever the load,
+so the CDS switches stay out of it. The second core gives Y_o directly. The parked CDS cannot be
+used for Y_o, because its reset switches (a few kohm in series with C_B) make the real part of the
+loaded admittance rise with the square of the frequency above a few MHz, which the model's ideal
+switches do not carry. Each admittance is fitted by vector fitting with relative weights over the
+whole sweep: three pole pairs start spread over the sweep, and twenty passes move them to the zeros
+of the weighting function, with any pole in the right half plane mirrored. Y_o is fitted with its
+constant G_o and its s term C_own. The core fit error is the larger of the two fits' relative
+errors from 100 kHz to 10 MHz.
 
-The clock deck drives the phase lines from kit-buffered pulses with the clock generator's timing,
-because the clock generator in the tree still has the q lines that the CDS no longer has. Its
-instance is kept in the deck as a comment with the new ports.
+The CDS deck's edges are fixed at the clock generator's typ timing at every corner. They bear only
+on the switch charges and the ra coupling, so on the offset and the tone, and not on the gain.
 
 Results
 -------
 
-The figures below come from one run of the model bench at typ on the extracted core, with the
-other blocks as schematics and the stand-in phases. The channel transient did not run, because
-the top level's clock generator instance has the new ports and the cell does not, so no transistor
-gain was read.
+The figures below come from one run of the model bench at each corner (``signoff sim
+signoff/fosse_chop.toml model --corner NAME -j 1``) on the extracted core, with the other blocks as
+schematics. The model's figures come from the model, and the transistor gain from the channel
+transient of the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 32 17 17 17 17
 
    * - Figure
      - typ
-   * - model gain
-     - 31.37 dB
-   * - model gain with the load parked
-     - 31.28 dB
-   * - model offset, nominal devices
-     - 0.60 uV
-   * - chopper share of the offset
-     - below 1 pV
-   * - model tone at f_ch
-     - 0.008 uV
-   * - model noise at 1 kHz
-     - 19.7 nV/rtHz
-   * - model wake-up
-     - 11.98 us
-   * - error at valid (N_B = 2, N_V = 6)
-     - 0.0066%
-   * - G_m, C_o, C_own
-     - 289 uS, 3.87 pF, 0.36 pF
-   * - C_s, its corner, G_o, w_s
-     - 81 pF, 282 kHz, -0.65 uS, 9.8 krad/s
-   * - parasitic pole, core fit error
-     - 41.8 MHz, 7.6%
-   * - C_A, C_x, C_p, C_ht
-     - 2.50 pF, 79 fF, 1.59 pF, 0.315 pF
+     - fast_hot
+     - slow_hot
+     - slow_cold
+   * - model gain (dB)
+     - 33.95
+     - 33.42
+     - 31.83
+     - 34.05
+   * - model gain with the load parked (dB)
+     - 34.03
+     - 33.56
+     - 31.90
+     - 34.11
+   * - transistor gain (dB)
+     - 33.70
+     - 32.96
+     - 31.75
+     - not read
+   * - gain error (dB)
+     - 0.26
+     - 0.46
+     - 0.08
+     - not read
+   * - model offset, nominal devices (uV)
+     - 0.45
+     - 0.98
+     - 0.40
+     - 0.12
+   * - model tone at f_ch (uV)
+     - 0.006
+     - 0.005
+     - 0.012
+     - 0.009
+   * - model noise at 1 kHz (nV/rtHz)
+     - 17.7
+     - 21.2
+     - 22.5
+     - 16.6
+   * - model wake-up (us)
+     - 11.98
+     - 11.98
+     - 11.98
+     - 11.98
+   * - error at valid, N_B = 2, N_V = 6 (%)
+     - 0.0066
+     - 0.0080
+     - 0.0052
+     - 0.0051
+   * - abs(Y_f) at f_ch (uS)
+     - 380
+     - 314
+     - 315
+     - 430
+   * - C_own, C_own + C_L (pF)
+     - 0.383, 3.89
+     - 0.378, 3.54
+     - 0.388, 4.23
+     - 0.386, 4.23
+   * - Re Y_o at f_ch (uS)
+     - 0.21
+     - 0.35
+     - 0.25
+     - 0.22
+   * - core fit error (%)
+     - 0.37
+     - 0.32
+     - 0.83
+     - 0.17
+   * - C_A, C_p, C_ht (pF)
+     - 2.50, 1.59, 0.315
+     - 2.25, 1.44, 0.302
+     - 2.75, 1.73, 0.322
+     - 2.75, 1.73, 0.319
+   * - C_x (fF)
+     - 79
+     - 77
+     - 78
+     - 77
    * - d, hold factor a
      - 0.600, 0.090
-   * - windows A and B, ra closed
-     - 931.0 ns, 931.0 ns, 53.4%
-   * - s_A, s_B, h_s
-     - 0.00002 uV, -0.00004 uV, -22.27 uV
-   * - r_c, r_k
-     - -0.0001 uV, 216 uV ns
+     - 0.597, 0.095
+     - 0.603, 0.085
+     - 0.604, 0.084
+   * - windows A and B (ns)
+     - 909.4, 909.6
+     - 943.2, 943.3
+     - 893.0, 893.3
+     - 863.1, 863.4
+   * - ra closed (%)
+     - 54.5
+     - 52.8
+     - 55.3
+     - 56.8
+   * - h_s (uV)
+     - -22.3
+     - -46.0
+     - -15.5
+     - -6.1
+   * - r_k (uV ns)
+     - 216
+     - 164
+     - 332
+     - 322
+
+At slow_cold the channel transient stopped with "timestep too small" at 12.1 us (node shunt_p),
+so no transistor gain was read there. The chopper's share of the offset is below 0.2 nV at every
+corner.
+
+The model reads high at every corner. A transient of the model bench's gain deck at fast_hot with
+aop, aon and the pre-holds saved (+1 mV, 20 to 26 us, extracted core) located most of the
+difference in the transfer. Path A's step at aop over its window was -79.8 mV, as in the model,
+and path B's was 78.2 mV against 79.8 mV. The held output then settled 5.4% below the mean of the
+two pre-holds, because h opening stepped it by -1.2 mV and it drooped by a further 1.0 mV over the
+period through the transfer switches at 100 C. Both are in proportion to the signal, and the model
+has neither. Note also that the channel fixture's PMOS mirror gives 5.07 uA at fast_hot against
+the 5 uA of the core deck's ideal source, which on its own would put the transistors about 0.1 dB
+higher.
 
 Nearly all of the offset is h_s, the differential step that the transfer leaves on the held
-outputs. Both sides of each pre-hold see the same switch charge, so s_A and s_B are near zero, and
-the only difference between outp and outn in the cell is the extra 0.3 fF from ra and ra_b onto
-outp, which stands for a routing mismatch. The aop stand-in, vcm and so the held outputs of the CDS
-deck settle over about nine periods, so its transient reads the levels after ten. The fit gives a negative G_o, and the core fit's
-error of 7.6% comes from the shape of the re-sized core's transfer, which the model's three poles
-do not follow closely.
+outputs with no signal. Both sides of each pre-hold see the same switch charge, so s_A and s_B are
+below 0.001 uV, and the only difference between outp and outn in the cell is the extra 0.3 fF from
+ra and ra_b onto outp, which stands for a routing mismatch. The aop stand-in, vcm and so the held
+outputs of the CDS deck settle over about nine periods, so its transient reads the levels after
+ten.
 
 Model bench
 -----------
 
 ``PYTHONPATH=python python3 -m fosse_chop.model_bench`` is the ``model`` bench of
 ``signoff/fosse_chop.toml``. It runs the five block decks, fits the model and prints its figures,
-and then runs ``benches/model/gain.sp``, which is the gain bench's stimulus (0 V from power-up,
-+1 mV from a second release at 51 us, 100 us) with the channel fixture. The transistor gain is read
+and then runs ``benches/model/gain.sp``, which is the gain bench's stimulus (+1 mV from the release
+at 3 us, 0 V from 33.1 us, 54 us) with the channel fixture. The transistor gain is read
 with the settled-record extraction of the gain bench. The bench prints ``gain_error_db`` only when
 that record is settled. When the record is refused it prints the reason and, under names that no
 row reads, the gain from the same averaged periods without the settling check and the largest

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -533,6 +534,16 @@ def test_garbled_sweep_fails():
 def test_failed_ngspice_log_fails(text):
     with pytest.raises(model_bench.SimulationError):
         model_bench.check_log("core", "Circuit: core\n" + text, 0)
+
+
+@pytest.mark.parametrize("lines, reported", [
+    (["doAnalyses: TRAN:  Timestep too small; time = 1.2e-05", "tran simulation(s) aborted",
+      "Error: incomplete or empty netlist"], "Timestep too small; time = 1.2e-05"),
+    (["Error: unknown subckt: xdut", "doAnalyses: TRAN:  Timestep too small"], "unknown subckt"),
+])
+def test_failed_ngspice_log_reports_its_first_failure(lines, reported):
+    with pytest.raises(model_bench.SimulationError, match=re.escape(reported)):
+        model_bench.check_log("gain", "Circuit: gain\n" + "\n".join(lines) + "\n", 0)
 
 
 def test_failed_ngspice_status_fails():

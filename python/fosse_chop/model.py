@@ -2,8 +2,9 @@
 
 The model is linear and periodic. It leaves out the servo's re-centring after its bypass (any
 drift of aop - aon is read as offset), the amplifier's slewing and output swing, mismatch of the
-core itself, the chopper's on-resistance at the input, and clock coupling other than the ra lines
-onto the held outputs.
+core itself, the chopper's on-resistance at the input, clock coupling other than the ra lines
+onto the held outputs, and the part of the transfer switches' charge and leakage that follows the
+signal.
 """
 
 from dataclasses import dataclass

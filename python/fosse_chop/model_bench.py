@@ -304,11 +304,14 @@ def finish(name, process, log, folder):
 
 def check_log(name, text, code):
     """A failed ngspice run, by its exit status or its log."""
-    # ngspice leaves its exit status at 0 after some failures, so the log is read too
-    for pattern in (r"^\s*Error\b", r"timestep too small", r"simulation\(s\) aborted", r"no simulations run"):
-        found = re.search(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
-        if found:
-            raise SimulationError(f"{name}: ngspice: {found.group(0).strip()}")
+    # ngspice leaves its exit status at 0 after some failures, so the log is read too, and the first
+    # failure's line is reported because the later ones only follow from it
+    found = re.search(r"^\s*Error\b|timestep too small|simulation\(s\) aborted|no simulations run", text,
+                      flags=re.MULTILINE | re.IGNORECASE)
+    if found:
+        start = text.rfind("\n", 0, found.start()) + 1
+        end = text.find("\n", found.end())
+        raise SimulationError(f"{name}: ngspice: {text[start:end if end >= 0 else None].strip()[:200]}")
     if code != 0:
         raise SimulationError(f"{name}: ngspice exited with {code}")
 
