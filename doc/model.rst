@@ -24,8 +24,8 @@ and the core's own output admittance with its input held:
 with complex poles in conjugate pairs. Y_f holds the C_s high-pass of the split-source pair and the
 roll-off of the folded cascode, and Y_r holds the servo's network and the cascodes. Each pole is one
 real state (each pair two), scaled by the pole's magnitude so that the matrix exponentials below
-stay well conditioned. C_own is placed on aop beside the CDS, and the transfer of the core with the
-CDS parked (one path reading, the other in reset) is
+stay well conditioned. C_own is placed on aop beside the CDS, and with the CDS parked (one path
+reading, the other in reset, the load C_L below) the core's transfer is
 
 .. math::
 
