@@ -54,15 +54,13 @@ xcgp gp gn cap_cmim w=9.2u l=9.2u ; 0.13 pf, pole with r1 || r2 near 220 khz kee
 xcgn gn gp cap_cmim w=9.2u l=9.2u ; matches xcgp
 
 * bypass switches
-* they short r1 and r2 together, so that c_f is charged through the servo loop itself
+* they short r1 and r2 together, so that c_f is charged through the servo loop itself. The degeneration
+* stays in, because a bypass of it left c_f short of the charge that the weaker servo needs afterwards,
+* and the held output crept by up to 2.6% while c_f caught up
 xbpn aop lpf_bypass kp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 xbpp aop lpf_bypass_b kp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 xbnn aon lpf_bypass kn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 xbnp aon lpf_bypass_b kn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
-
-* degeneration bypass
-* the bypass also shorts sp to sn, so that the servo charges c_f with its full gm within the bypass
-xbd sp lpf_bypass sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
 
 * degenerated pair
 xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 2/gm of 80 kohm

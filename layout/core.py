@@ -75,8 +75,7 @@ def place(cell, name, params, x, y):
 
 # device table of the left half, nets as (drain, gate, source)
 # The right half is the mirror image of the left with every net of a pair taken by its partner, which
-# gives both nets of a pair the same wiring. Devices on the axis carry shared nets only. The degeneration
-# bypass from sp to sn is split into a 0.5 um unit in each half, which LVS merges.
+# gives both nets of a pair the same wiring. Devices on the axis carry shared nets only.
 pair = {"A": ("fn", "ap", "sa"), "B": ("fp", "an", "sb"), "D": ("vss", "vss", "vss")}
 tail = {"A": ("sa", "vbn", "sa1"), "C": ("sa1", "vbn", "sa2"), "E": ("sa2", "vbn", "vss"),
         "B": ("sb", "vbn", "sb1"), "D": ("sb1", "vbn", "sb2"), "F": ("sb2", "vbn", "vss")}
@@ -86,8 +85,7 @@ MOS_ROWS = [
      [("S", 0.8, 2, {"S": ("st", "vbn", "vss")})]),
     ("nmos", [("AA", 16, 2, {"A": ("aop", "vnc", "ka")})], []),
     ("nmos", [("A", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp")}),
-              ("A", 4, 1, {"A": ("fp", "gp", "sp")}),
-              ("A", 0.5, 0.13, {"A": ("sp", "lpf_bypass", "sn")})], []),
+              ("A", 4, 1, {"A": ("fp", "gp", "sp")})], []),
     ("nmos", [("AC", 16, 1, {"A": ("x", "aop", "ta"), "C": ("vsource", "vcm", "tr")}),
               ("AC", 1.3, 4, {"A": ("ta2", "vbn", "vss"), "C": ("tr2", "vbn", "vss")}),
               ("AC", 1, 0.13, {"A": ("ta", "pd_b", "ta2"), "C": ("tr", "pd_b", "tr2")})], []),
