@@ -28,14 +28,14 @@ xbypass lpf_bypass bypass_source vdd 0 sg13g2_buf_2
 xbypass_b lpf_bypass_b lpf_bypass vdd 0 sg13g2_inv_1
 xcore ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd_core 0 core
 
-* cds on the outputs and vcm, with every reset, sample and transfer closed so that the held outputs sit at vcm
+* cds on the outputs and vcm, with R and H both closed so that the held outputs sit at vcm
 vr r_source 0 {vdd}
 xr r r_source vdd 0 sg13g2_buf_2
 xr_b r_b r vdd 0 sg13g2_inv_1
 vh h_source 0 {vdd}
 xh h h_source vdd 0 sg13g2_buf_2
 xh_b h_b h vdd 0 sg13g2_inv_1
-xcds aop aon outp outn vcm r r_b r r_b r r_b r r_b h h_b vdd_core 0 cds
+xcds aop aon outp outn vcm r r_b h h_b vdd_core 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 

@@ -24,13 +24,11 @@ xcmfb aop aon vcm sink_out pd pd_b vbn vdd 0 cmfb
 vprobe sink_in sink_out dc 0 ac 1
 iprobe 0 sink_in dc 0 ac 0
 
-* cds load: path a always in reset, path b in reset with rswitch at 1 ohm and reading at 1e15
-ccds_ap aop vcm 1.5p
-ccds_an aon vcm 1.5p
-ccds_bp aop xp 1.5p
-ccds_bn aon xn 1.5p
-cx_p xp 0 30f
-cx_n xn 0 30f
+* cds load: rswitch 1 ohm is R closed, 1e15 is R open
+ccds_p aop xp 4.5p
+ccds_n aon xn 4.5p
+cx_p xp 0 20f
+cx_n xn 0 20f
 rswitch_p xp vcm 1
 rswitch_n xn vcm 1
 

@@ -21,10 +21,12 @@ rsource_n drive_n an 500
 xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
 xcore ap an aop aon vcm bypass bypass_b pd pd_b vbn vbp vpc vnc vdd 0 core
 
-* cds in its window: path a reads, path b in reset, samples, pre-hold resets and transfer open
-vlow low 0 0
-vhigh high 0 {vdd}
-xcds aop aon outp outn vcm low high high low low high low high low high low high vdd 0 cds
+* cds parked in its window, R and H open, with the next stage on the held outputs
+vr r 0 0
+vr_b r_b 0 {vdd}
+vh h 0 0
+vh_b h_b 0 {vdd}
+xcds aop aon outp outn vcm r r_b h h_b vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 

@@ -1,11 +1,12 @@
 fosse-chop offset, tone, gain and wake-up bench
-.param release=3.02u sleep=60u wake=61u
+.param release=3.02u sleep=26.02u wake=27.02u
 .include $ROOT/cells/fosse_chop.spice
 .include $ROOT/benches/fixture.spice
 
-* +1 mV from the release for the wake-up, the valid error and the gain, then 0 V from just after a
-* hold transfer for the offset and the tone
-ishunt vicm_node shunt_p pwl(0 1 33.1u 1 33.2u 0 54u 0)
+* 0 V from power-up for the offset and tone, then +1 mV from a second release for the wake-up and the gain.
+* a step within one wake-up moves the mean of aop - aon, and the servo's slow re-centring would read as
+* signal for tens of us, so each level starts from a release
+ishunt vicm_node shunt_p pwl(0 0 26u 0 26.1u 1 58u 1)
 
 * klu takes 11% less CPU than the default solver and gives the same record to 15 nV
 .option klu
@@ -13,8 +14,8 @@ ishunt vicm_node shunt_p pwl(0 1 33.1u 1 33.2u 0 54u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn) v(valid) v(xdut.aop) v(xdut.aon) v(xdut.vcm)
-tran 20n 54u
+save v(clk) v(pd) v(shunt_p) v(vicm_node) v(outp) v(outn) v(valid) v(xdut.aop) v(xdut.aon)
+tran 20n 58u
 let vin = v(shunt_p) - v(vicm_node)
 let out = v(outp) - v(outn)
 let clk = v(clk)
@@ -22,7 +23,6 @@ let pd = v(pd)
 let valid = v(valid)
 let aop = v(xdut.aop)
 let aon = v(xdut.aon)
-let vcm = v(xdut.vcm)
-wrdata wave.txt clk pd vin out valid aop aon vcm
+wrdata wave.txt clk pd vin out valid aop aon
 .endc
 .end

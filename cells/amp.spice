@@ -5,19 +5,13 @@ xm1a fn ap sa vss sg13_lv_nmos w=13.5u l=2u m=4 as=4.59p ad=4.59p ps=27.68u pd=2
 xm1b fp an sb vss sg13_lv_nmos w=13.5u l=2u m=4 as=4.59p ad=4.59p ps=27.68u pd=27.68u ; gm/id 22 at 15 ua, long for drain resistance
 
 * tails
-* three in series for nine times the area at 15 ua. The stack runs about 17% stronger than one
-* l = 6 um device, so w is 5.3 um rather than 6
-xtaila1 sa vbn sa1 vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u ; l = 2 um units track the iref diode over corners
-xtaila2 sa1 vbn sa2 vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u
-xtaila3 sa2 vbn vss vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u
-xtailb1 sb vbn sb1 vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u
-xtailb2 sb1 vbn sb2 vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u
-xtailb3 sb2 vbn vss vss sg13_lv_nmos w=5.3u l=2u m=3 as=1.802p ad=1.802p ps=11.28u pd=11.28u
+xtaila sa vbn vss vss sg13_lv_nmos w=2u l=2u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3x the iref diode, 15 ua
+xtailb sb vbn vss vss sg13_lv_nmos w=2u l=2u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3x the iref diode, 15 ua
 
 * split-source capacitor
 * halves cross-connected so that each source carries one bottom plate
-xcsa sa sb cap_cmim w=181.7u l=181.7u ; 49.5 pf, with xcsb 99 pf, corner of the pair well below f_ch for the window gain
-xcsb sb sa cap_cmim w=181.7u l=181.7u ; matches xcsa
+xcsa sa sb cap_cmim w=148.35u l=148.35u ; 33 pf, with xcsb 66 pf, sets the window gain with c_l
+xcsb sb sa cap_cmim w=148.35u l=148.35u ; matches xcsa
 
 * pmos sources
 xsrca fp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8x the bias diode, 20 ua
@@ -34,4 +28,8 @@ xncasb aon vnc kb vss sg13_lv_nmos w=16u l=2u m=2 as=5.44p ad=5.44p ps=32.68u pd
 * sinks
 xsinka ka vsink vss vss sg13_lv_nmos w=3.7u l=4u as=1.258p ad=1.258p ps=8.08u pd=8.08u ; 2x the cmfb diode, 4 ua
 xsinkb kb vsink vss vss sg13_lv_nmos w=3.7u l=4u as=1.258p ad=1.258p ps=8.08u pd=8.08u ; 2x the cmfb diode, 4 ua
+
+* load
+xcla aop vss cap_cmim w=42.43u l=42.43u ; 2.7 pf
+xclb aon vss cap_cmim w=42.43u l=42.43u ; 2.7 pf
 .ends amp

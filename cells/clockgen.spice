@@ -1,7 +1,7 @@
 .subckt clockgen clk pd seq_cds_hold seq_lpf_bypass seq_valid seq_clk seq_rst_n vdd_dig
-+ phi1 phi1_b phi2 phi2_b ra ra_b rb rb_b sa sa_b sb sb_b h h_b lpf_bypass lpf_bypass_b valid pd_b vdd vss
++ phi1 phi1_b phi2 phi2_b r r_b h h_b lpf_bypass lpf_bypass_b valid pd_b vdd vss
 
-* in power-down the gated clock rests high, ra, rb, sa and sb are closed and phi1 is closed
+* every gate sits in its stacked-off state in power-down: nand inputs low, nor inputs high
 
 * gated rail
 xhead1 head_mid pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ min length, stacked for off current
@@ -13,73 +13,46 @@ xpdb pd_b pd pd vdd vss sg13g2_nor2_1
 xdigup dig_low seq_lpf_bypass seq_rst_n pd_b vdd vss sg13g2_o21ai_1
 xrst seq_rst_n pd dig_low vdd vss sg13g2_nor2_1
 
+* clock gate
+xclkb clk_b clk pd vdd vss sg13g2_nor2_1
+
 * isolation clamps
 xvalidb valid_b seq_valid seq_rst_n vdd vss sg13g2_nand2_1
 xvalid valid valid_b pd vdd vss sg13g2_nor2_1
 xlpfb lpf_bypass_b seq_lpf_bypass dig_low vdd vss sg13g2_nor2_1
 xlpf lpf_bypass lpf_bypass_b pd_b vdd vss sg13g2_nand2_1
-xhold hold seq_cds_hold dig_low vdd vss sg13g2_or2_1
+xholdb hold_b seq_cds_hold dig_low vdd vss sg13g2_nor2_1
 
-* clock gate
-xclkb c_b clk pd vdd vss sg13g2_nor2_1
-xc c c_b vdd vss sg13g2_inv_1
+* hold pulse one-shot
+xrc clk_b slow vss rhigh w=0.5u l=20.5u  $ sets t_h with xcrc
+xcrc slow vss cap_cmim w=8u l=8u  $ sets t_h with xrc
+xrst_rc slow phi2 clk_b vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ recharges slow at clk fall
+xsense_n done slow sense_foot vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long nmos has the low threshold that tracks the rhigh spread
+xsense_f sense_foot pd_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long nmos leak more than short ones in this kit, so the footer cuts xsense_n off in power-down
+xsense_p done slow vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak against xsense_n
+* two slow stages after the sense hold phi1 off for t_no once phi2 has opened
+xlate_pa late_a done vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast rise at clk fall
+xlate_na late_a done vss vss sg13_lv_nmos w=0.15u l=6u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ slow fall, about 2 ns
+xlate_pb late_b late_a vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ restores the edge between the slow stages
+xlate_nb late_b late_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ fast fall at clk fall, min length for leakage
+xlate_pc late late_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast rise at clk fall
+xlate_nc late late_b vss vss sg13_lv_nmos w=0.15u l=6u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ slow fall, about 2 ns
 
-* delay chains
-* chain a follows c and times the fall, chain b follows c_b and times the rise, so every timed
-* edge comes from a falling chain input and the two sequences match by construction
-* each rc node drives a single inverter, and the next gate squares its output up
-xra1 c a1_rc vss rhigh w=0.5u l=36u  $ h and idle slot near 14 ns
-xca1 a1_rc vss cap_cmim w=10u l=10u  $ small caps and long resistors for low supply current
-xia1 a1 a1_rc vdd vss sg13g2_inv_1
-xra2 a1 a2_rc vss rhigh w=0.5u l=16u  $ sample closes near 22 ns
-xca2 a2_rc vss cap_cmim w=10u l=10u  $ as xca1
-xia2 a2 a2_rc vdd vss sg13g2_inv_1
-xra3 a2 a3_rc vss rhigh w=0.5u l=104u  $ reset opens near 90 ns, so still 50 ns after the other reset closed at fast_hot
-xca3 a3_rc vss cap_cmim w=14u l=14u
-xia3 a3 a3_rc vdd vss sg13g2_inv_1
-
-xrb1 c_b b1_rc vss rhigh w=0.5u l=36u  $ matches xra1
-xcb1 b1_rc vss cap_cmim w=10u l=10u  $ matches xca1
-xib1 b1 b1_rc vdd vss sg13g2_inv_1
-xrb2 b1 b2_rc vss rhigh w=0.5u l=16u  $ matches xra2
-xcb2 b2_rc vss cap_cmim w=10u l=10u  $ matches xca2
-xib2 b2 b2_rc vdd vss sg13g2_inv_1
-xrb3 b2 b3_rc vss rhigh w=0.5u l=104u  $ matches xra3
-xcb3 b3_rc vss cap_cmim w=14u l=14u  $ matches xca3
-xib3 b3 b3_rc vdd vss sg13g2_inv_1
-
-* samples, closed in power-down
-xsa sa c a2 pd_b vdd vss sg13g2_o21ai_1
-xsab sa_b sa vdd vss sg13g2_inv_2
-xsb sb c_b b2 pd_b vdd vss sg13g2_o21ai_1
-xsbb sb_b sb vdd vss sg13g2_inv_2
-
-* transfer at the rise once sa has opened
-xhb h_b b1 c sa_b vdd vss sg13g2_nand3b_1
-xh h h_b vdd vss sg13g2_inv_2
-
-* resets, each closing once its sample has opened and opening at the end of its chain
-xwanta want_a c_b sa a3 vdd vss sg13g2_o21ai_1
-xwantb want_b c sb b3 vdd vss sg13g2_o21ai_1
-xrab ra_b want_a hold vdd vss sg13g2_nor2_1
-xra ra ra_b vdd vss sg13g2_inv_2
-xrbb rb_b want_b hold vdd vss sg13g2_nor2_1
-xrb rb rb_b vdd vss sg13g2_inv_2
+xh h clk_b done pd vdd vss sg13g2_nor3_2
+xhb h_b h h vdd vss sg13g2_nand2_2
 
 * chopper phases
-* each phase closes once the other reset has opened and the other phase has been open for the
-* non-overlap; under cds_hold both resets stay closed, so the phases follow want_a and want_b
-xrarun ra_run ra_b hold vdd vss sg13g2_nor2_1
-xrbrun rb_run rb_b hold vdd vss sg13g2_nor2_1
-xphi1b phi1_b want_a ra_run late2_b vdd vss sg13g2_o21ai_1
-xphi1 phi1 phi1_b vdd vss sg13g2_inv_2
-xphi2b phi2_b want_b rb_run late1_b vdd vss sg13g2_o21ai_1
-xphi2 phi2 phi2_b vdd vss sg13g2_inv_2
-xlate1_p late1_b phi1 vdd vdd sg13_lv_pmos w=0.15u l=2.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ slow rise sets the non-overlap, 2 ns at fast_hot
-xlate1_n late1_b phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast fall
-xlate2_p late2_b phi2 vdd vdd sg13_lv_pmos w=0.15u l=2.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u  $ as xlate1_p
-xlate2_n late2_b phi2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as xlate1_n
+xphi2 phi2 done h_b phi1 vdd vss sg13g2_a21oi_2
+xphi2b phi2_b phi2 phi2 vdd vss sg13g2_nand2_2
+xropen r_open r hold_b vdd vss sg13g2_nand2_1
+xphi1i phi1_i phi2 late r_open vdd vss sg13g2_o21ai_1
+xphi1b phi1_b phi1_i phi1_i vdd vss sg13g2_nor2_2
+xphi1 phi1 phi1_b phi1_b vdd vss sg13g2_nand2_2
 
-* the sequencer runs on the gated clock, parked high in power-down
-xseqclk seq_clk c vdd vss sg13g2_buf_1
+* the sequencer runs on a copy of phi1, parked high in power-down, so its outputs move only after the hold transfer
+xseqclk seq_clk phi1_b phi1_b vdd vss sg13g2_nand2_1
+
+* reset switch
+xr r clk_b phi1_b hold_b vdd vss sg13g2_o21ai_1
+xrb r_b r r vdd vss sg13g2_nor2_2
 .ends

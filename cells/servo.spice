@@ -49,37 +49,20 @@ xr2n4 r2n3 kn vss rhigh w=0.5u l=128u
 xcfp kp kn cap_cmim w=53.7u l=53.7u ; 4.35 pf, with xcfn 8.7 pf
 xcfn kn kp cap_cmim w=53.7u l=53.7u ; matches xcfp
 
-* gate capacitor
-xcgp gp gn cap_cmim w=9.2u l=9.2u ; 0.13 pf, pole with r1 || r2 near 220 khz keeps the strings' noise off f_ch
-xcgn gn gp cap_cmim w=9.2u l=9.2u ; matches xcgp
-
 * bypass switches
-* they short r1 and r2 together, so that c_f is charged through the servo loop itself
-xbpn aop lpf_bypass kp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
-xbpp aop lpf_bypass_b kp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
-xbnn aon lpf_bypass kn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
-xbnp aon lpf_bypass_b kn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
-
-* degeneration bypass
-* the bypass also shorts sp to sn, so that the servo charges c_f with its full gm within the bypass
-xbd sp lpf_bypass sn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum switch
+xbpn aop lpf_bypass gp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
+xbpp aop lpf_bypass_b gp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
+xbnn aon lpf_bypass gn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
+xbnp aon lpf_bypass_b gn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, r_on far below r1
 
 * degenerated pair
-xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 2/gm of 80 kohm
-xsn fn gn sn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 2/gm of 80 kohm
+xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 1/gm well below the degeneration
+xsn fn gn sn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 1/gm well below the degeneration
 
 * degeneration
-* a shared tail keeps its noise and mismatch common mode, and the 0.1 v drop over each side sets
-* the four units in parallel
-xrsp1 sp st vss rhigh w=0.5u l=128u ; 104 kohm a side
-xrsp2 sp st vss rhigh w=0.5u l=128u
-xrsp3 sp st vss rhigh w=0.5u l=128u
-xrsp4 sp st vss rhigh w=0.5u l=128u
-xrsn1 sn st vss rhigh w=0.5u l=128u
-xrsn2 sn st vss rhigh w=0.5u l=128u
-xrsn3 sn st vss rhigh w=0.5u l=128u
-xrsn4 sn st vss rhigh w=0.5u l=128u
+xrd sp sn vss rhigh w=0.5u l=128u ; one filter unit, so crossover over zero tracks
 
-* tail
-xts st vbn vss vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.4x the iref diode, 2 ua
+* tails
+xtsp sp vbn vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.2x the iref diode, 1 ua
+xtsn sn vbn vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; 0.2x the iref diode, 1 ua
 .ends servo

@@ -39,19 +39,13 @@ SHORT_GATE = 0.6
 
 PORTS = "ap an aop aon vcm lpf_bypass lpf_bypass_b pd pd_b vbn vbp vpc vnc vdd vss".split()
 
-# the halves of each pair go to opposite ends of every channel, swapped from one channel to the next,
-# and their spines sit side by side, so that both halves carry about the same wiring capacitance
-PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb sa1 sb1 sa2 sb2 ka kb sp sn x y ta tb ta2 tb2".split()
-PARTNER = dict(zip(PAIRS[::2], PAIRS[1::2])) | dict(zip(PAIRS[1::2], PAIRS[::2]))
+# the halves of each pair go to opposite ends of every channel and of the spines, which keeps
+# differential coupling off the folding nodes and the outputs
+PAIRS = "ap an aop aon fp fn gp gn kp kn sa sb ka kb sp sn x y ta tb ta2 tb2".split()
 
 
-def beside(nets):
-    rank = {net: i for i, net in enumerate(PAIRS)}
-    return sorted(nets, key=lambda net: (net in rank, rank.get(net, 0) // 2, rank.get(net, 0) % 2, net))
-
-
-def order(nets, flip=False):
-    side = {net: 2 * ((i + flip) % 2) for i, net in enumerate(PAIRS)}
+def order(nets):
+    side = {net: 2 * (i % 2) for i, net in enumerate(PAIRS)}
     return sorted(nets, key=lambda net: (side.get(net, 1), net))
 
 layout = db.Layout()
@@ -85,47 +79,43 @@ def place(name, params, x, y):
 
 # device table, nets as (drain, gate, source)
 pair = {"A": ("fn", "ap", "sa"), "B": ("fp", "an", "sb"), "D": ("vss", "vss", "vss")}
-tail = {"A": ("sa", "vbn", "sa1"), "C": ("sa1", "vbn", "sa2"), "E": ("sa2", "vbn", "vss"),
-        "B": ("sb", "vbn", "sb1"), "D": ("sb1", "vbn", "sb2"), "F": ("sb2", "vbn", "vss")}
 MOS_ROWS = [
     ("nmos", [("DABBAABBAD", 13.5, 2, pair)]),
-    ("nmos", [("ABCDEFFEDCBAABCDEF", 5.3, 2, tail),
+    ("nmos", [("ABABAB", 2, 2, {"A": ("sa", "vbn", "vss"), "B": ("sb", "vbn", "vss")}),
               ("AB", 3.7, 4, {"A": ("ka", "vsink", "vss"), "B": ("kb", "vsink", "vss")}),
               ("A", 1.85, 4, {"A": ("vsink", "vsink", "vss")}),
               ("A", 1, 0.13, {"A": ("vsink", "pd", "vss")})]),
     ("nmos", [("ABBA", 16, 2, {"A": ("aop", "vnc", "ka"), "B": ("aon", "vnc", "kb")})]),
-    ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "kp"), "B": ("aon", "lpf_bypass", "kn")}),
+    ("nmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass", "gp"), "B": ("aon", "lpf_bypass", "gn")}),
               ("AB", 4, 1, {"A": ("fp", "gp", "sp"), "B": ("fn", "gn", "sn")}),
-              ("A", 0.8, 2, {"A": ("st", "vbn", "vss")}),
-              ("A", 1, 0.13, {"A": ("sp", "lpf_bypass", "sn")})]),
+              ("AB", 0.4, 2, {"A": ("sp", "vbn", "vss"), "B": ("sn", "vbn", "vss")})]),
     ("nmos", [("ACBD", 8, 1, {"A": ("x", "aop", "ta"), "C": ("y", "vcm", "ta"),
                               "B": ("x", "aon", "tb"), "D": ("y", "vcm", "tb")}),
               ("AB", 0.8, 2, {"A": ("ta2", "vbn", "vss"), "B": ("tb2", "vbn", "vss")}),
               ("AB", 2, 0.13, {"A": ("ta", "pd_b", "ta2"), "B": ("tb", "pd_b", "tb2")})]),
     ("pmos", [("ABABABABABABABAB", 4, 2, {"A": ("fp", "vbp", "vdd"), "B": ("fn", "vbp", "vdd")})]),
     ("pmos", [("ABBA", 20, 2, {"A": ("aop", "vpc", "fp"), "B": ("aon", "vpc", "fn")})]),
-    ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "kp"), "B": ("aon", "lpf_bypass_b", "kn")}),
+    ("pmos", [("AB", 1, 0.13, {"A": ("aop", "lpf_bypass_b", "gp"), "B": ("aon", "lpf_bypass_b", "gn")}),
               ("AB", 2, 1, {"A": ("x", "x", "vdd"), "B": ("y", "y", "vdd")}),
               ("A", 2, 1, {"A": ("vsink", "x", "vdd")}),
               ("AB", 1, 0.13, {"A": ("x", "pd_b", "vdd"), "B": ("y", "pd_b", "vdd")})]),
 ]
 
-# rhigh strings, 16 units of R1 then 4 of R2 a side, then four degeneration units a side into st
-RES_PATTERN = "PN" * 20 + "STSTSTST"
+# rhigh strings, 16 units of R1 then 4 of R2 a side
+RES_PATTERN = "PN" * 20 + "R"
 RES_LENGTH = 128
 STRINGS = {
     "P": ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"],
     "N": ["aon"] + [f"r1n{k}" for k in range(1, 16)] + ["gn"] + [f"r2n{k}" for k in range(1, 4)] + ["kn"],
 }
 EXTERNAL = {"aop", "aon", "gp", "gn", "kp", "kn"}
-DEGENERATION = {"S": "sp", "T": "sn"}
 
 # mim units as (top plate, bottom plate, side)
-CS_SIDE = 64.24
+CS_SIDE = 66.34
 CAPS = {"A": ("sa", "sb", CS_SIDE), "B": ("sb", "sa", CS_SIDE),
         "P": ("kp", "kn", 53.7), "N": ("kn", "kp", 53.7),
-        "G": ("gp", "gn", 9.2), "H": ("gn", "gp", 9.2)}
-CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "BA", "AB", "BA", "PN", "GH"]
+        "L": ("aop", "vss", 42.43), "M": ("aon", "vss", 42.43)}
+CAP_ROWS = ["AB", "BA", "AB", "BA", "AB", "PN", "LM"]
 
 
 def mos(kind, w, l, x, y, nets):
@@ -202,18 +192,18 @@ def mos_row(kind, groups, y):
 def res_row(y):
     terminals = []
     heads = {}
-    feet = []
     count = {"P": 0, "N": 0}
     x = RING_MARGIN
     low, high = y - 0.28, y + RES_LENGTH + 0.28
     for letter in RES_PATTERN:
         place("rhigh", {"model": "res_rhigh", "w": "0.5u", "l": f"{RES_LENGTH}u", "b": "0"}, x, y)
         cx = x + 0.25
-        if letter in DEGENERATION:
-            terminals.append((cx, high, DEGENERATION[letter]))
+        if letter == "R":
+            terminals.append((cx, high, "sp"))
             vias("Via1", cx, high)
             vias("Via1", cx, low)
-            feet.append(cx)
+            box("Metal2", cx - 0.2, low - 0.15, cx + 1.5, low + 0.15)
+            terminals.append((cx + 1.5, low, "sn"))
             x += RES_PITCH
             continue
         k = count[letter] = count[letter] + 1
@@ -242,20 +232,11 @@ def res_row(y):
                 box("Metal2", xe - 0.2, head - 0.2, xe + 0.2, head + 0.2)
                 vias("Via2", xe, head)
             box("Metal3", xa - 0.2, head - 0.15, xb + 0.2, head + 0.15)
-
-    # degeneration feet joined on metal2 below the row, taken up beside the last unit
-    level = low - 1.2
-    for xe in feet:
-        box("Metal2", xe - M2_WIDTH / 2, low + 0.15, xe + M2_WIDTH / 2, level)
-    riser = feet[-1] + RES_PITCH / 2
-    box("Metal2", feet[0] - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, level + 0.15)
-    box("Metal2", riser - M2_WIDTH / 2, level - 0.15, riser + M2_WIDTH / 2, low + 0.15)
-    terminals.append((riser, low, "st"))
     return terminals, y + RES_LENGTH + 2.0, x
 
 
-def channel(terminals, y, flip):
-    nets = order({net for _, _, net in terminals}, flip)
+def channel(terminals, y):
+    nets = order({net for _, _, net in terminals})
     tracks = {net: y + 1.0 + i * TRACK_PITCH for i, net in enumerate(nets)}
     for x, y0, net in terminals:
         ty = tracks[net]
@@ -267,8 +248,8 @@ def channel(terminals, y, flip):
 
 def cap_rows(y):
     rows = []
-    for row, pattern in enumerate(CAP_ROWS):
-        nets = order({net for letter in pattern for net in CAPS[letter][:2]}, row % 2)
+    for pattern in CAP_ROWS:
+        nets = order({net for letter in pattern for net in CAPS[letter][:2]})
         cy = y + 0.5 + (len(nets) - 1) * CAP_TRACK_PITCH + 4.1
         tracks = {net: cy - 4.1 - i * CAP_TRACK_PITCH for i, net in enumerate(nets)}
         ends = {net: [] for net in nets}
@@ -302,14 +283,14 @@ def cap_rows(y):
 channels = []
 y = 0.0
 right = 0.0
-for row, (kind, groups) in enumerate(MOS_ROWS):
+for kind, groups in MOS_ROWS:
     terminals, y = mos_row(kind, groups, y)
     right = max(right, max(x for x, _, _ in terminals) + RING_MARGIN + 1)
-    tracks, ends, y = channel(terminals, y + 1.0, row % 2)
+    tracks, ends, y = channel(terminals, y + 1.0)
     channels.append((tracks, ends))
 terminals, y, res_right = res_row(y + 3.0)
 right = max(right, res_right)
-tracks, ends, y = channel(terminals, y + 1.0, len(MOS_ROWS) % 2)
+tracks, ends, y = channel(terminals, y + 1.0)
 channels.append((tracks, ends))
 
 # mim array over the transistors
@@ -321,37 +302,29 @@ uses = {}
 for tracks, _ in channels + cap_channels:
     for net in tracks:
         uses[net] = uses.get(net, 0) + 1
-spined = beside(net for net in uses if uses[net] > 1 or net in PORTS)
+spined = order(net for net in uses if uses[net] > 1 or net in PORTS)
 spine_x = {net: right + i * SPINE_PITCH for i, net in enumerate(spined)}
 levels = {net: [] for net in spined}
 pin_y = max(max(t.values()) for t, _ in channels + cap_channels) + 3.0
 
-
-# both halves of a pair start at the same end, so that their tracks carry the same capacitance
-def span(net, tracks, ends):
-    nets = [net, PARTNER[net]] if PARTNER.get(net) in tracks else [net]
-    return [min(x for n in nets for x in ends[n])] + ends[net] + ([spine_x[net]] if net in spine_x else [])
-
-
 for tracks, ends in channels:
     for net, ty in tracks.items():
-        xs = span(net, tracks, ends)
+        xs = ends[net] + ([spine_x[net]] if net in spine_x else [])
         box("Metal3", min(xs) - TRACK_WIDTH, ty - TRACK_WIDTH / 2, max(xs) + TRACK_WIDTH, ty + TRACK_WIDTH / 2)
         if net in spine_x:
             vias("Via3", spine_x[net], ty)
             levels[net].append(ty)
 for tracks, ends in cap_channels:
     for net, ty in tracks.items():
-        xs = span(net, tracks, ends)
+        xs = ends[net] + [spine_x[net]]
         half = CAP_TRACK_WIDTH / 2
         box("Metal5", min(xs) - 1.0, ty - half, max(xs) + half, ty + half)
         vias("Via4", spine_x[net], ty, 2)
         levels[net].append(ty)
 
 for net, x in spine_x.items():
-    both = levels[net] + levels.get(PARTNER.get(net), [])
-    low = min(both) - 0.5
-    high = pin_y + 0.5 if net in PORTS else max(both) + 0.5
+    low = min(levels[net]) - 0.5
+    high = pin_y + 0.5 if net in PORTS else max(levels[net]) + 0.5
     box("Metal4", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
 
 # port pins on metal2 at the top of each spine

@@ -249,30 +249,3 @@ def test_valid_never_rising_fails():
     record["valid"] = np.zeros_like(record["time"])
     with pytest.raises(MeasurementError):
         extract.valid_error(record, VDD)
-
-
-@pytest.mark.parametrize("before,after", [(-5e-3, 5e-3), (5e-3, -5e-3)])
-def test_step_error_of_geometric_settling(before, after):
-    # each hold pulse leaves 0.2 of the error, so three pulses after the step leave 0.8% of the step,
-    # which is 1.6% of the new level
-    record = channel_record([(30e-6, before), (30e-6, after)], 50.0, settle=0.2)
-    error = extract.step_error(record, before, after, VDD)
-    assert error == pytest.approx(0.2 ** 3 * 2, rel=0.05)
-
-
-def test_step_error_grows_with_slower_settling():
-    fast = channel_record([(30e-6, -5e-3), (30e-6, 5e-3)], 50.0, settle=0.1)
-    slow = channel_record([(30e-6, -5e-3), (30e-6, 5e-3)], 50.0, settle=0.3)
-    assert extract.step_error(slow, -5e-3, 5e-3, VDD) > 10 * extract.step_error(fast, -5e-3, 5e-3, VDD)
-
-
-def test_step_error_without_the_step_fails():
-    record = channel_record([(60e-6, 5e-3)], 50.0)
-    with pytest.raises(MeasurementError):
-        extract.step_error(record, -5e-3, 5e-3, VDD)
-
-
-def test_step_error_too_close_to_the_end_fails():
-    record = channel_record([(40e-6, -5e-3), (5e-6, 5e-3)], 50.0)
-    with pytest.raises(MeasurementError):
-        extract.step_error(record, -5e-3, 5e-3, VDD)

@@ -22,47 +22,29 @@ def phase_record(gap_phi2_phi1=3e-9, width=15e-9):
     falls = rises + PERIOD / 2
     falls = falls[falls < 8e-6]
     record = {"time": time, "clk": pulse_train(time, rises, falls)}
-
-    # clock rise: sa, h, ra closes, rb opens, phi2 opens, phi1 closes, q closes
-    sa_up = rises + 1e-9
-    sa_down = sa_up + 10e-9
-    h_up = sa_down + 1.5e-9
+    h_up = rises + 2e-9
     h_down = h_up + width
-    ra_up = h_down + 2e-9
-    rb_down = ra_up + 2.5e-9
-    phi2_down = rb_down + 1e-9
+    phi2_down = h_down + 2e-9
     phi1_up = phi2_down + gap_phi2_phi1
-    q_up = phi1_up + 1e-9
-
-    # clock fall: q opens, sb, rb closes, ra opens, phi1 opens, phi2 closes
-    q_down = falls + 0.5e-9
-    sb_up = q_down + 1.2e-9
-    sb_down = sb_up + 9e-9
-    rb_up = sb_down + 20e-9
-    ra_down = rb_up + 3e-9
-    phi1_down = ra_down + 1.5e-9
-    phi2_up = phi1_down + 2.2e-9
-
-    record["sa"] = pulse_train(time, sa_up, sa_down)
-    record["sb"] = pulse_train(time, sb_up, sb_down)
+    r_up = phi1_up + 2.5e-9
+    r_down = falls + 1e-9
+    phi1_down = r_down + 2e-9
+    phi2_up = phi1_down + 2e-9
     record["h"] = pulse_train(time, h_up, h_down)
-    record["q"] = pulse_train(time, q_up, q_down)
-    record["ra"] = pulse_train(time, ra_up, ra_down)
-    record["rb"] = pulse_train(time, rb_up, rb_down, start_high=True)
     record["phi1"] = pulse_train(time, phi1_up, phi1_down)
     record["phi2"] = pulse_train(time, phi2_up, phi2_down, start_high=True)
+    record["r"] = pulse_train(time, r_up, r_down)
     return record
 
 
 def test_gaps_of_known_schedule():
     gaps = phases.phase_gaps(phase_record(), VDD, after=0.5e-6)
-    expected = {"sa_width": 10e-9, "gap_sa_h": 1.5e-9, "h_width": 15e-9, "gap_h_ra": 2e-9,
-                "gap_ra_rb": 2.5e-9, "gap_rb_phi2": 1e-9, "gap_phi2_phi1": 3e-9,
-                "gap_q_sb": 1.2e-9, "sb_width": 9e-9, "gap_sb_rb": 20e-9, "gap_rb_ra": 3e-9,
-                "gap_ra_phi1": 1.5e-9, "gap_phi1_phi2": 2.2e-9}
-    assert set(gaps) == set(expected)
-    for name, value in expected.items():
-        assert gaps[name] == pytest.approx(value, abs=0.2e-9), name
+    assert gaps["h_width"] == pytest.approx(15e-9, abs=0.2e-9)
+    assert gaps["gap_h_phi2"] == pytest.approx(2e-9, abs=0.2e-9)
+    assert gaps["gap_phi2_phi1"] == pytest.approx(3e-9, abs=0.2e-9)
+    assert gaps["gap_phi1_r"] == pytest.approx(2.5e-9, abs=0.2e-9)
+    assert gaps["gap_r_phi1"] == pytest.approx(2e-9, abs=0.2e-9)
+    assert gaps["gap_phi1_phi2"] == pytest.approx(2e-9, abs=0.2e-9)
 
 
 def test_overlapping_phases_give_negative_gap():
@@ -74,13 +56,6 @@ def test_missing_hold_pulse_fails():
     record = phase_record()
     record["h"] = np.zeros_like(record["time"])
     with pytest.raises(MeasurementError):
-        phases.phase_gaps(record, VDD, after=0.5e-6)
-
-
-def test_missing_line_fails():
-    record = phase_record()
-    del record["sb"]
-    with pytest.raises(KeyError):
         phases.phase_gaps(record, VDD, after=0.5e-6)
 
 
@@ -101,22 +76,6 @@ def output_record():
 def test_common_mode_error_has_its_sign():
     # (aop + aon) / 2 is 0.51 V on average against 0.54 V
     assert phases.common_mode_error(output_record(), 0.0) == pytest.approx(-0.03, abs=1e-4)
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_differential_mean_has_its_sign(swap):
-    # aop - aon is 3 swing - 0.02 V, and the swing averages out over whole periods
-    record = output_record()
-    expected = -0.02
-    if swap:
-        record["aop"], record["aon"] = record["aon"], record["aop"]
-        expected = 0.02
-    assert phases.differential_mean(record, 0.0) == pytest.approx(expected, abs=1e-3)
-
-
-def test_differential_mean_outside_the_record_fails():
-    with pytest.raises(MeasurementError):
-        phases.differential_mean(output_record(), 5e-6)
 
 
 @pytest.mark.parametrize("swap", [False, True])

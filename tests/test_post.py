@@ -22,21 +22,14 @@ def figures(output):
     return values
 
 
-OFFSET_COLUMNS = ("clk", "pd", "vin", "out", "valid", "aop", "aon", "vcm")
+OFFSET_COLUMNS = ("clk", "pd", "vin", "out", "valid")
 
 
-def offset_bench_record(gain, offset, differential=0.03, common=-0.005):
-    # +1 mV from the release, then 0 V from 33.1 us, as the offset bench drives it; valid rises 7.2 us
-    # after the release. aop - aon averages differential over whole periods, and their common mode
-    # sits common away from vcm
-    record = channel_record([(33.1e-6, 1e-3), (21e-6, 0.0)], gain, offset=offset, settle=0.15,
-                            release=3.02e-6, valid_after=7.2e-6)
-    time = record["time"]
-    ripple = 0.1 * np.sin(2 * np.pi * 500e3 * time)
-    record["vcm"] = np.full_like(time, 0.6)
-    record["aop"] = 0.6 + common + differential / 2 + ripple
-    record["aon"] = 0.6 + common - differential / 2 - ripple
-    return record
+def offset_bench_record(gain, offset):
+    # 0 V from release, then +1 mV from a second release, as the offset bench drives it;
+    # valid rises 7.2 us after each release
+    return channel_record([(26e-6, 0.0), (32e-6, 1e-3)], gain, offset=offset, settle=0.25,
+                          release=3.02e-6, sleep=26.02e-6, wake=27.02e-6, valid_after=7.2e-6)
 
 
 def test_offset_bench_prints_its_figures(run_folder, capsys):
@@ -46,21 +39,10 @@ def test_offset_bench_prints_its_figures(run_folder, capsys):
     assert values["gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
     assert values["offset_uv"] == pytest.approx(30, abs=0.5)
     assert values["offset_signed_uv"] == pytest.approx(30, abs=0.5)
-    # first hold pulse after the release at 4.3 us, within 1% after the third at 8.3 us
-    assert values["wake_us"] == pytest.approx(8.3 - 3.02, abs=0.05)
-    # valid at 10.22 us, with the output held since the pulse at 8.3 us: 0.15 ** 3
-    assert values["valid_error_pct"] == pytest.approx(100 * 0.15 ** 3, rel=0.02)
-    assert values["aop_aon_mean_mv"] == pytest.approx(30, abs=0.3)
-    assert values["aop_aon_cm_error_mv"] == pytest.approx(5, abs=0.1)
-
-
-@pytest.mark.parametrize("differential", [0.04, -0.04])
-def test_offset_bench_prints_the_servo_range_with_its_sign(run_folder, capsys, differential):
-    write_wrdata(run_folder / "wave.txt", offset_bench_record(GAIN, 0.0, differential), OFFSET_COLUMNS)
-    assert post.main(["offset"]) == 0
-    values = figures(capsys.readouterr().out)
-    assert values["aop_aon_mean_mv"] == pytest.approx(40, abs=0.3)
-    assert values["aop_aon_mean_signed_mv"] == pytest.approx(differential * 1e3, abs=0.3)
+    # first hold pulse after the second release at 28.3 us, within 1% after the fourth at 34.3 us
+    assert values["wake_us"] == pytest.approx(34.3 - 27.02, abs=0.05)
+    # valid at 34.22 us, with the output held since the pulse at 32.3 us: 0.25 ** 3
+    assert values["valid_error_pct"] == pytest.approx(100 * 0.25 ** 3, rel=0.02)
 
 
 def test_offset_bench_prints_magnitude_and_sign(run_folder, capsys):

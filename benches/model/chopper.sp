@@ -25,7 +25,7 @@ xwire_phi2_b phi2_b 0 cparasitic c=40f
 
 xdut inp inn ap an phi1 phi1_b phi2 phi2_b vdd 0 chopper
 
-* next stage: core and bias, bypass off, cds parked as in phi1 with path a in reset
+* next stage: core and bias, bypass off, cds parked in its window
 iref 0 iref 5u
 vpd pd 0 0
 vpd_b pd_b 0 {vdd}
@@ -35,19 +35,11 @@ xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
 xcore ap an aop aon vcm bypass bypass_b pd pd_b vbn vbp vpc vnc vdd 0 core
 xwire_ap ap 0 cparasitic c=15f
 xwire_an an 0 cparasitic c=15f
-vra ra 0 {vdd}
-vra_b ra_b 0 0
-vrb rb 0 0
-vrb_b rb_b 0 {vdd}
-vsa sa 0 0
-vsa_b sa_b 0 {vdd}
-vsb sb 0 0
-vsb_b sb_b 0 {vdd}
-vq q 0 {vdd}
-vq_b q_b 0 0
+vr r 0 0
+vr_b r_b 0 {vdd}
 vh h 0 0
 vh_b h_b 0 {vdd}
-xcds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b q q_b h h_b vdd 0 cds
+xcds aop aon outp outn vcm r r_b h h_b vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 

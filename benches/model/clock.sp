@@ -15,10 +15,10 @@ xclk_buffer clk clk_source vdd_bench 0 sg13g2_buf_2
 vpd pd_source 0 pwl(0 0 2u {vdd} {release} {vdd} {release + 100p} 0)
 xpd_buffer pd pd_source vdd_bench 0 sg13g2_buf_2
 
-xdut clk pd cds_hold lpf_bypass_seq valid_seq clk_seq rst_n vdd_dig phi1 phi1_b phi2 phi2_b ra ra_b rb rb_b
-+ sa sa_b sb sb_b q q_b h h_b lpf_bypass lpf_bypass_b valid pd_b vdd 0 clockgen
+xdut clk pd cds_hold lpf_bypass_seq valid_seq clk_seq rst_n vdd_dig phi1 phi1_b phi2 phi2_b r r_b h h_b
++ lpf_bypass lpf_bypass_b valid pd_b vdd 0 clockgen
 
-* the sequencer's outputs from kit buffers on its own rail: the cds hold and the bypass end at 4.5 us
+* the sequencer's outputs from kit buffers on its own rail: the reset and the bypass end at 4.5 us
 vseq_hold seq_hold_source 0 pwl(0 0 2u {vdd} 4.5u {vdd} 4.5001u 0)
 vseq_bypass seq_bypass_source 0 pwl(0 0 2u {vdd} 4.5u {vdd} 4.5001u 0)
 vseq_valid seq_valid_source 0 0
@@ -38,9 +38,9 @@ xrbot vcm 0 0 rhigh w=1u l=36u
 xcvcm vcm 0 cap_cmim w=57.7u l=57.7u
 xraop vcm aop 0 rhigh w=1u l=73u
 xraon vcm aon 0 rhigh w=1u l=73u
-xcl_p aop 0 cap_cmim w=18.3u l=18.3u
-xcl_n aon 0 cap_cmim w=18.3u l=18.3u
-xcds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b q q_b h h_b vdd 0 cds
+xcl_p aop 0 cap_cmim w=42.43u l=42.43u
+xcl_n aon 0 cap_cmim w=42.43u l=42.43u
+xcds aop aon outp outn vcm r r_b h h_b vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 
@@ -49,41 +49,24 @@ xwire_phi1 phi1 0 cparasitic c=40f
 xwire_phi1_b phi1_b 0 cparasitic c=40f
 xwire_phi2 phi2 0 cparasitic c=40f
 xwire_phi2_b phi2_b 0 cparasitic c=40f
-xwire_ra ra 0 cparasitic c=30f
-xwire_ra_b ra_b 0 cparasitic c=30f
-xwire_rb rb 0 cparasitic c=30f
-xwire_rb_b rb_b 0 cparasitic c=30f
-xwire_sa sa 0 cparasitic c=30f
-xwire_sa_b sa_b 0 cparasitic c=30f
-xwire_sb sb 0 cparasitic c=30f
-xwire_sb_b sb_b 0 cparasitic c=30f
-xwire_q q 0 cparasitic c=30f
-xwire_q_b q_b 0 cparasitic c=30f
+xwire_r r 0 cparasitic c=30f
+xwire_r_b r_b 0 cparasitic c=30f
 xwire_h h 0 cparasitic c=30f
 xwire_h_b h_b 0 cparasitic c=30f
 
-.save v(clk) v(phi1) v(phi2) v(ra) v(rb) v(sa) v(sb) v(q) v(h)
-.tran 1n 8.5u
+.save v(clk) v(phi1) v(phi2) v(r) v(h)
+.tran 20n 6.5u
 
-* edges after the clock rise at 7 us and the clock fall at 8 us, two periods after the cds hold ends;
-* q opens before sb closes, which may be a little before or after the clock fall
-.meas tran clk_rise_s when v(clk)={vdd/2} rise=1 td=6.9u
-.meas tran sa_close_s when v(sa)={vdd/2} rise=1 td=6.9u
-.meas tran sa_open_s when v(sa)={vdd/2} fall=1 td=6.9u
-.meas tran h_close_s when v(h)={vdd/2} rise=1 td=6.9u
-.meas tran h_open_s when v(h)={vdd/2} fall=1 td=6.9u
-.meas tran ra_close_s when v(ra)={vdd/2} rise=1 td=6.9u
-.meas tran rb_open_s when v(rb)={vdd/2} fall=1 td=6.9u
-.meas tran phi2_open_s when v(phi2)={vdd/2} fall=1 td=6.9u
-.meas tran phi1_close_s when v(phi1)={vdd/2} rise=1 td=6.9u
-.meas tran q_close_s when v(q)={vdd/2} rise=1 td=6.9u
-.meas tran clk_fall_s when v(clk)={vdd/2} fall=1 td=7.9u
-.meas tran q_open_s when v(q)={vdd/2} fall=1 td=7.5u
-.meas tran sb_close_s when v(sb)={vdd/2} rise=1 td=7.9u
-.meas tran sb_open_s when v(sb)={vdd/2} fall=1 td=7.9u
-.meas tran rb_close_s when v(rb)={vdd/2} rise=1 td=7.9u
-.meas tran ra_open_s when v(ra)={vdd/2} fall=1 td=7.9u
-.meas tran phi1_open_s when v(phi1)={vdd/2} fall=1 td=7.9u
-.meas tran phi2_close_s when v(phi2)={vdd/2} rise=1 td=7.9u
+* edges after the clock rise at 5 us and the clock fall at 6 us, once R switches
+.meas tran clk_rise_s when v(clk)={vdd/2} rise=1 td=4.9u
+.meas tran clk_fall_s when v(clk)={vdd/2} fall=1 td=5.9u
+.meas tran h_close_s when v(h)={vdd/2} rise=1 td=4.9u
+.meas tran h_open_s when v(h)={vdd/2} fall=1 td=4.9u
+.meas tran phi2_open_s when v(phi2)={vdd/2} fall=1 td=4.9u
+.meas tran phi1_close_s when v(phi1)={vdd/2} rise=1 td=4.9u
+.meas tran r_close_s when v(r)={vdd/2} rise=1 td=4.9u
+.meas tran r_open_s when v(r)={vdd/2} fall=1 td=5.9u
+.meas tran phi1_open_s when v(phi1)={vdd/2} fall=1 td=5.9u
+.meas tran phi2_close_s when v(phi2)={vdd/2} rise=1 td=5.9u
 
 .end

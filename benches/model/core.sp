@@ -1,4 +1,4 @@
-fosse-chop model fit: core transfer with one cds path in reset
+fosse-chop model fit: core transfer over the window
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -19,20 +19,12 @@ rsource_n drive_n an 500
 xbias iref pd pd_b vcm vbn vbp vpc vnc vdd 0 bias
 xcore ap an aop aon vcm bypass bypass_b pd pd_b vbn vbp vpc vnc vdd 0 core
 
-* cds as in phi1: path a in reset, path b reading, samples, q and h parked, next stage on the held outputs
-vra ra 0 {vdd}
-vra_b ra_b 0 0
-vrb rb 0 0
-vrb_b rb_b 0 {vdd}
-vsa sa 0 0
-vsa_b sa_b 0 {vdd}
-vsb sb 0 0
-vsb_b sb_b 0 {vdd}
-vq q 0 {vdd}
-vq_b q_b 0 0
+* cds parked in its window, R and H open, with the next stage on the held outputs
+vr r 0 0
+vr_b r_b 0 {vdd}
 vh h 0 0
 vh_b h_b 0 {vdd}
-xcds aop aon outp outn vcm ra ra_b rb rb_b sa sa_b sb sb_b q q_b h h_b vdd 0 cds
+xcds aop aon outp outn vcm r r_b h h_b vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 
@@ -45,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* transfer from ap, an
+* transfer from ap, an with R open, as in the window
 ac dec 20 100k 20meg
 let re = real(v(aop) - v(aon))
 let im = imag(v(aop) - v(aon))

@@ -2,7 +2,7 @@ fosse-chop model fit: amplifier noise in the window
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* static copy as in phi1: chopper in phi1, cds path a in reset and path b reading, servo in place
+* static copy as in the CDS window: chopper in phi1, R and H open, servo in place
 vdd vdd 0 {vdd}
 vicm vicm_node 0 {vicm}
 vdiff vicm_node diff dc 0 ac 1
@@ -12,11 +12,11 @@ iref vdd iref dc 5u
 xchopper inp inn ap an vdd 0 0 vdd vdd 0 chopper
 xcore ap an aop aon vcm 0 vdd 0 vdd vbn vbp vpc vnc vdd 0 core
 xbias iref 0 vdd vcm vbn vbp vpc vnc vdd 0 bias
-xcds aop aon outn outp vcm vdd 0 0 vdd 0 vdd 0 vdd vdd 0 0 vdd vdd 0 cds
+xcds aop aon outn outp vcm 0 vdd 0 vdd vdd 0 cds
 xload_p outp 0 cap_cmim w=11.5u l=11.5u
 xload_n outn 0 cap_cmim w=11.5u l=11.5u
 
-* path b's X and the held outputs float: a 1 Tohm shunt on every node gives them a DC level
+* X and the held outputs float with R and H open: a 1 Tohm shunt on every node gives them a DC level
 .option rshunt=1e12
 
 .control

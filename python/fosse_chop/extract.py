@@ -193,35 +193,6 @@ def wake_time(record, vdd, level, band=0.01, entered=3, tolerance=20e-6):
     return edges[first] - period - released, final
 
 
-def step_error(record, before, after, vdd, pulses=3, tolerance=20e-6):
-    """Error of the held output after a step while awake, against its settled new level.
-
-    The step runs from the stimulus level before to the level after. The
-    held value taken is the one written by the given count of hold pulses
-    after the stimulus reaches its new level, the first being the pulse at
-    the first rising clock edge after it, whose reading may still hold part
-    of the old level.
-    """
-    time = record["time"]
-    segments = steps(time, record["vin"], tolerance / 4)
-    low = segment_at(segments, before, tolerance)
-    high = segment_at(segments, after, tolerance)
-    if high[0] < low[1]:
-        raise MeasurementError(f"no step from {before:g} to {after:g} in the record")
-    edges = crossings(time, record["clk"], vdd / 2, rising=True)
-    final = segment_mean(time, record["out"], edges, high)
-    if final == 0:
-        raise MeasurementError("settled output after the step is zero")
-
-    # held_samples reads each period's value just before the next rising edge
-    edges, values = held_samples(time, record["out"], record["clk"], vdd)
-    later = np.nonzero(edges > high[0])[0]
-    if len(later) < pulses + 1:
-        raise MeasurementError(f"fewer than {pulses} hold pulses after the step")
-    held = values[later[pulses]]
-    return abs(held - final) / abs(final)
-
-
 def valid_error(record, vdd, level=None, tolerance=20e-6):
     """Error of the held output when valid rises, against the settled value of that input.
 

@@ -2,7 +2,7 @@
 
 The model is linear and periodic. It leaves out the servo's re-centring after its bypass (any
 drift of aop - aon is read as offset), the amplifier's slewing and output swing, mismatch of the
-core itself, the chopper's on-resistance at the input, and clock coupling other than the ra lines
+core itself, the chopper's on-resistance at the input, and clock coupling other than the R line
 onto the held outputs.
 """
 
@@ -19,13 +19,11 @@ HARMONICS = 20000
 
 @dataclass
 class Core:
-    """Small-signal core with the CDS as its load, one path in reset.
+    """Small-signal core with the CDS as its load in the window.
 
-    Current into the output: i = G_m (u - m), with m the pair's memory,
-    dm/dt = w_c (u - m) + w_s v, so that u passes the C_s high-pass (corner
-    w_c = G_m / 2 C_s) and the servo pulls the memory towards the output.
-    Output: C_o dv/dt = i - G_o v, with the output's parasitic pole in
-    series with G_m.
+    Current into the output: i = G_m u, with u the input through the C_s
+    high-pass (corner G_m / 2 C_s). Output: C_o dv/dt = i - G_o v, with
+    the output's parasitic pole in series.
     """
 
     transconductance: float
@@ -33,7 +31,6 @@ class Core:
     coupling_capacitance: float
     output_conductance: float = 0.0
     output_pole: float = np.inf
-    servo_rate: float = 0.0
 
     @property
     def corner(self):
@@ -42,116 +39,52 @@ class Core:
 
     def transfer(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        load = (s * self.output_capacitance + self.output_conductance) * (s + self.corner)
-        output = s / (load + self.transconductance * self.servo_rate)
-        return self.transconductance * output / (1 + s / self.output_pole)
-
-    def admittance(self, frequency):
-        """Output admittance with the input held, the parasitic pole left out."""
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        return (s * self.output_capacitance + self.output_conductance
-                + self.transconductance * self.servo_rate / (s + self.corner))
-
-
-# edges in the order that the clock generator gives them, from the clock rise; q_close may fall anywhere
-# between h_open and q_open
-SEQUENCE = ("sa_close", "sa_open", "h_close", "h_open", "ra_close", "rb_open", "phi1_close",
-            "q_open", "sb_close", "sb_open", "rb_close", "ra_open", "phi2_close")
+        highpass = s / (s + self.corner)
+        output = 1 / (s * self.output_capacitance + self.output_conductance)
+        return self.transconductance * highpass * output / (1 + s / self.output_pole)
 
 
 @dataclass
 class Phases:
-    """Edge times within one period, from the clock rise (s).
+    """Edge times within one period, from the clock rise (s)."""
 
-    Path A is reset while ra is closed and read from ra opening to sa
-    opening after the next rise. Path B is read from rb opening to sb
-    opening. h transfers both pre-holds just after sa, and q resets them
-    from q_close to q_open.
-    """
-
-    sa_close: float
-    sa_open: float
     h_close: float
     h_open: float
-    ra_close: float
-    rb_open: float
     phi1_close: float
-    q_close: float
-    q_open: float
-    sb_close: float
-    sb_open: float
-    rb_close: float
-    ra_open: float
+    r_close: float
+    r_open: float
     phi2_close: float
     period: float = PERIOD
 
-    def check(self):
-        times = [getattr(self, name) for name in SEQUENCE]
-        if times[0] < 0 or times[-1] >= self.period or np.any(np.diff(times) < 0):
-            raise MeasurementError(f"clock edges out of order: {dict(zip(SEQUENCE, times))}")
-        if not self.h_open <= self.q_close <= self.q_open:
-            raise MeasurementError("q must close after h and open before sb")
-
-    @property
-    def window_a(self):
-        return self.sa_open + self.period - self.ra_open
-
-    @property
-    def window_b(self):
-        return self.sb_open - self.rb_open
-
     @property
     def window(self):
-        return (self.window_a + self.window_b) / 2
+        # R opens in this period and H opens at the start of the next
+        return self.h_open + self.period - self.r_open
 
     @property
-    def ra_duty(self):
-        return (self.ra_open - self.ra_close) / self.period
-
-    def taps(self):
-        """Times and signs at which aop - aon enters A - B for the held sample after the next rise."""
-        return [(self.sa_open + self.period, 1.0), (self.ra_open, -1.0), (self.sb_open, -1.0), (self.rb_open, 1.0)]
+    def r_duty(self):
+        return (self.r_open - self.r_close) / self.period
 
 
 @dataclass
 class Hold:
-    """CDS capacitors (F), switch charges (V), ra line coupling (V and V s).
-
-    cds is the series capacitor of each path and hold the held output's own
-    load. sample_step_a and sample_step_b are the differential pre-hold
-    levels with no signal, hold_step the settled held output less the
-    crossed sum, r_coupling its level while ra is closed and r_skew the area
-    of its spike at ra closing.
-    """
+    """CDS capacitors (F) and the charge steps of its switches (V)."""
 
     cds: float
     x_parasitic: float
-    pre_hold: float
     hold: float
-    sample_step_a: float = 0.0
-    sample_step_b: float = 0.0
+    reset_step: float = 0.0
     hold_step: float = 0.0
     r_coupling: float = 0.0
-    r_skew: float = 0.0
 
     @property
     def x_division(self):
         return self.cds / (self.cds + self.x_parasitic)
 
-    @property
-    def sample_division(self):
-        """Pre-hold sample per volt of aop - aon over the window, C_A / (C_A + C_X + C_p)."""
-        return self.cds / (self.cds + self.x_parasitic + self.pre_hold)
-
-    @property
-    def window_load(self):
-        """Load of the CDS on aop with one path in reset and the other reading."""
-        return self.cds + self.cds * (1 - self.x_division)
-
-    @property
-    def factor(self):
-        """Share of the held output's error left after one h pulse, C_ht / (2 C_p + C_ht)."""
-        return self.hold / (2 * self.pre_hold + self.hold)
+    def factor(self, load):
+        """Share of the held output's error left after one H pulse, C_ht / (C_cds C_L / (C_cds + C_L) + C_ht)."""
+        series = self.cds * load / (self.cds + load)
+        return self.hold / (series + self.hold)
 
 
 def harmonics(steps, period, orders):
@@ -173,8 +106,8 @@ def harmonics(steps, period, orders):
 def window_sample(transfer, steps, period, start, end, orders=HARMONICS):
     """Change of the periodic response over the window from start to end.
 
-    The DC term drops out of the difference, so a constant at the output
-    leaves nothing.
+    The DC term drops out of the difference, which is the CDS's 1 - z^-1 on
+    any constant at the output.
     """
     order = np.arange(1, orders + 1)
     response = transfer(order / period) * harmonics(steps, period, order)
@@ -190,14 +123,13 @@ def chopped_input(phases, level=1.0):
     return [(phases.phi1_close, level), (phases.phi2_close, -level)]
 
 
-def window_gain(core, phases, path="a"):
-    """Step of aop - aon over one path's window, per volt of input.
+def window_gain(core, phases):
+    """Differential step of aop - aon over the window, per volt of input.
 
-    Path A reads phi2, so a positive input gives it a negative step.
+    The window holds phi2, so a positive input gives a negative step.
     """
-    start, end = ((phases.ra_open, phases.sa_open + phases.period) if path == "a"
-                  else (phases.rb_open, phases.sb_open))
-    return window_sample(core.transfer, chopped_input(phases), phases.period, start, end)
+    return window_sample(core.transfer, chopped_input(phases), phases.period,
+                         phases.r_open, phases.h_open + phases.period)
 
 
 def exponential(matrix, time):
@@ -214,209 +146,135 @@ def exponential(matrix, time):
     return result
 
 
-# nodes of one side: aop, x of each path, pre-hold of each path
-OUTPUT, XA, XB, PA, PB = range(5)
-
-
-def capacitances(core, hold):
-    """Nodal capacitance matrix of one side, the core's own capacitance on the output."""
-    own = core.output_capacitance - hold.window_load
-    if own <= 0:
-        raise MeasurementError(f"core output capacitance {core.output_capacitance:.3g} F below the CDS load")
-    series, x = hold.cds, hold.x_parasitic
-    matrix = np.diag([own + 2 * series, series + x, series + x, hold.pre_hold, hold.pre_hold])
-    matrix[OUTPUT, XA] = matrix[XA, OUTPUT] = matrix[OUTPUT, XB] = matrix[XB, OUTPUT] = -series
-    return matrix
-
-
-def projection(closed):
-    """Node voltages from the free ones, for the set of closed switches.
-
-    A reset grounds its x at vcm, q grounds both pre-holds, and a sample
-    joins x to its pre-hold.
-    """
-    group = list(range(5))
-    if "sa" in closed:
-        group[PA] = XA
-    if "sb" in closed:
-        group[PB] = XB
-    grounded = set()
-    if "ra" in closed:
-        grounded.add(group[XA])
-    if "rb" in closed:
-        grounded.add(group[XB])
-    if "q" in closed:
-        grounded.update({group[PA], group[PB]})
-    free = sorted(set(group) - grounded)
-    matrix = np.zeros((5, len(free)))
-    for node in range(5):
-        if group[node] in free:
-            matrix[node, free.index(group[node])] = 1.0
-    return matrix
-
-
 def switched_sample(core, phases, hold, steps):
-    """Held output (A - B) / 2 for a periodic piecewise-constant input, with every switch of the CDS.
+    """Held step on X for a periodic piecewise-constant input, with R switching the load.
 
     The state is the high-pass memory, the current behind the output pole,
-    the five node voltages of one side and a constant 1 for the input.
-    Between edges the nodes follow C dn/dt = i on the free ones; when a
-    switch closes, each joined group keeps its charge and a reset node goes
-    to vcm. The period's map gives the periodic steady state, and the
-    pre-holds are read when h closes.
+    aop - aon and X, with a constant 1 for the input. While R is open X
+    follows the output divided by C_cds / (C_cds + C_X), and the output sees
+    C_o. While R is closed X sits at vcm and the output sees C_o plus
+    C_cds times that division. When R closes, X returns to vcm and pulls the
+    output by C_cds X over the closed load. The period's map gives the
+    periodic steady state, and the sample is X when H opens.
     """
-    phases.check()
-    capacitance = capacitances(core, hold)
-
-    # an infinite pole is taken as one far above the harmonics that matter
-    pole = core.output_pole if np.isfinite(core.output_pole) else 1e4 / phases.period
-
-    def nodal(closed):
-        free = projection(closed)
-        return free @ np.linalg.inv(free.T @ capacitance @ free) @ free.T
+    division = hold.x_division
+    open_load = core.output_capacitance
+    closed_load = open_load + hold.cds * division
+    events = sorted([(time, "input", level) for time, level in steps]
+                    + [(phases.r_close, "close", None), (phases.r_open, "open", None)])
+    if events[0][0] < 0 or events[-1][0] >= phases.period or phases.h_open > events[0][0]:
+        raise MeasurementError("events must lie within one period, after H opens")
 
     def generator(level, closed):
-        matrix = np.zeros((8, 8))
-        matrix[0, 0], matrix[0, 2], matrix[0, 7] = -core.corner, core.servo_rate, core.corner * level
-        matrix[1, 0], matrix[1, 1] = -pole * core.transconductance, -pole
-        matrix[1, 7] = pole * core.transconductance * level
-        response = nodal(closed)[:, OUTPUT]
-        matrix[2:7, 1] = response
-        matrix[2:7, 2] = -core.output_conductance * response
+        load = closed_load if closed else open_load
+        matrix = np.zeros((5, 5))
+        matrix[0, 0], matrix[0, 4] = -core.corner, core.corner * level
+        pole = core.output_pole
+        matrix[1, 0], matrix[1, 1], matrix[1, 4] = -pole * core.transconductance, -pole, pole * core.transconductance * level
+        matrix[2, 1], matrix[2, 2] = 1 / load, -core.output_conductance / load
+        if not closed:
+            matrix[3] = division * matrix[2]
         return matrix
 
-    def joined(closed):
-        kick = np.eye(8)
-        kick[2:7, 2:7] = nodal(closed) @ capacitance
-        return kick
+    # an infinite pole is taken as one far above the harmonics that matter
+    if not np.isfinite(core.output_pole):
+        core = Core(core.transconductance, core.output_capacitance, core.coupling_capacitance,
+                    core.output_conductance, 1e4 / phases.period)
 
-    edges = [(getattr(phases, name), order, name) for order, name in enumerate(SEQUENCE)]
-    edges.append((phases.q_close, SEQUENCE.index("h_open") + 0.5, "q_close"))
-    edges += [(time, -1, level) for time, level in steps]
-    if any(time < 0 or time >= phases.period for time, _, _ in edges):
-        raise MeasurementError("input steps must lie within one period")
-    edges.sort(key=lambda edge: edge[:2])
-    changes = {"sa_close": ("sa", True), "sa_open": ("sa", False), "ra_close": ("ra", True),
-               "ra_open": ("ra", False), "rb_close": ("rb", True), "rb_open": ("rb", False),
-               "sb_close": ("sb", True), "sb_open": ("sb", False), "q_close": ("q", True),
-               "q_open": ("q", False)}
-
-    level, closed, time = steps[-1][1], {"rb"}, 0.0
-    period_map, to_read = np.eye(8), None
-    for when, _, what in edges + [(phases.period, None, "end")]:
+    level, closed, time = steps[-1][1], False, 0.0
+    to_hold = None
+    period_map = np.eye(5)
+    for when, kind, value in events + [(phases.period, "end", None)]:
         period_map = exponential(generator(level, closed), when - time) @ period_map
+        if to_hold is None:
+            to_hold = exponential(generator(level, closed), phases.h_open)
         time = when
-        if what == "h_close":
-            to_read = period_map.copy()
-        elif what in changes:
-            switch, close = changes[what]
-            closed = closed | {switch} if close else closed - {switch}
-            if close:
-                period_map = joined(closed) @ period_map
-        elif not isinstance(what, str):
-            level = what
+        if kind == "input":
+            level = value
+        elif kind == "close":
+            kick = np.eye(5)
+            kick[2, 3], kick[3, 3] = -hold.cds / closed_load, 0.0
+            period_map = kick @ period_map
+            closed = True
+        elif kind == "open":
+            closed = False
 
-    # with no output conductance the output's DC level is free, and any periodic state gives the same samples
-    steady = np.linalg.lstsq(np.eye(7) - period_map[:7, :7], period_map[:7, 7], rcond=1e-12)[0]
-    state = to_read @ np.append(steady, 1.0)
-    return float((state[2 + PA] - state[2 + PB]) / 2)
+    # with no output conductance the output's DC level is free, and any periodic state gives the same X
+    steady = np.linalg.lstsq(np.eye(4) - period_map[:4, :4], period_map[:4, 4], rcond=1e-12)[0]
+    return float((to_hold @ np.append(steady, 1.0))[3])
 
 
 def gain(core, phases, hold):
     """Settled gain to the held output, outp - outn = +G (inp - inn).
 
-    Steady state leaves no error at h, so the hold factor does not enter,
-    and the top level crosses the outputs to give a positive gain.
+    Steady state leaves no error at H, so the held output is the full step
+    on X, and the top level crosses the outputs to give a positive gain.
     """
     return -switched_sample(core, phases, hold, chopped_input(phases))
 
 
 def unswitched_gain(core, phases, hold):
-    """Gain with the load parked at one path in reset and ideal shares, the load that the core's AC fit sees."""
-    return -hold.sample_division * (window_gain(core, phases, "a") - window_gain(core, phases, "b")) / 2
+    """Gain with R parked open, the load that the core's AC fit sees."""
+    return -hold.x_division * window_gain(core, phases)
 
 
-def residue(drift, phases, decay=np.inf):
-    """A - B of aop - aon for an output drifting at drift V/s at the clock rise.
-
-    A constant drift leaves drift times the difference of the windows. One
-    that decays with time constant decay leaves about -(T/2) / decay of
-    drift times the window, because path A reads half a period later.
-    """
-    def rise(start, end):
-        if np.isinf(decay):
-            return drift * (end - start)
-        return drift * decay * (np.exp(-start / decay) - np.exp(-end / decay))
-
-    return rise(phases.ra_open, phases.sa_open + phases.period) - rise(phases.rb_open, phases.sb_open)
+def residue(drift, phases):
+    """1 - z^-1 residue on the held output of an output that drifts at drift V/s; a constant gives none."""
+    return drift * phases.window
 
 
 def r_line(phases, hold):
-    """Held output over a period from the ra lines, spikes left out: r_coupling while ra is closed."""
-    return [(0.0, 0.0), (phases.ra_close, hold.r_coupling), (phases.ra_open, 0.0)]
+    """Held output over a period from the R line's coupling: r_coupling while R is closed."""
+    return [(0.0, 0.0), (phases.r_close, hold.r_coupling), (phases.r_open, 0.0)]
 
 
-def offset(core, phases, hold, drift=0.0, decay=np.inf):
+def offset(core, phases, hold, drift=0.0):
     """Input-referred residual offset (V), signed as the channel's output.
 
-    The pre-hold levels of the two paths enter as their difference, the h
-    step and the ra level as they stand, and a drift of aop - aon through
-    its residue. The cds cell's outputs are crossed at the top level, hence
-    the sign.
+    The R and H steps are held on X and the outputs, the R line adds its
+    step for the part of the period that R is closed, and a drift of
+    aop - aon leaves its 1 - z^-1 residue. The cds cell's outputs are
+    crossed at the top level, hence the sign.
     """
-    held = ((hold.sample_step_a - hold.sample_step_b) / 2 + hold.hold_step + hold.r_coupling * phases.ra_duty
-            + hold.sample_division * residue(drift, phases, decay) / 2)
+    held = (hold.reset_step + hold.hold_step + hold.r_coupling * phases.r_duty
+            + hold.x_division * residue(drift, phases))
     return -held / gain(core, phases, hold)
-
-
-def chopper_pulses(phases, area, width):
-    level = area / width
-    return [(phases.phi1_close, level), (phases.phi1_close + width, 0.0),
-            (phases.phi2_close, level), (phases.phi2_close + width, 0.0)]
 
 
 def chopper_offset(core, phases, hold, area, width=2e-9):
     """Input-referred offset (V) of the differential disturbance (area, V s) that each chopper transition leaves at the amplifier input.
 
-    Both transitions leave the same area, as a pulse of the given width
-    from the closing edge, so they cancel in A - B but for what the
-    high-pass carries from one window into the other.
+    Both transitions are taken to leave the same area, as a pulse of the
+    given width from the closing edge, through the same path as the signal.
     """
-    held = switched_sample(core, phases, hold, chopper_pulses(phases, area, width))
-    return -held / gain(core, phases, hold)
+    level = area / width
+    pulses = [(phases.phi1_close, level), (phases.phi1_close + width, 0.0),
+              (phases.phi2_close, level), (phases.phi2_close + width, 0.0)]
+    sample = window_sample(core.transfer, pulses, phases.period, phases.r_open, phases.h_open + phases.period)
+    return -hold.x_division * sample / gain(core, phases, hold)
 
 
 def tone(core, phases, hold):
-    """Input-referred rms at f_ch of what the ra lines leave on the held outputs.
-
-    ra and ra_b couple equally but for a mismatch, so the skew between them
-    leaves a spike of area r_skew at ra closing and the opposite one at ra
-    opening, on top of the level r_coupling.
-    """
-    omega = 2 * np.pi / phases.period
+    """Input-referred rms of the held output at f_ch, from the R line's coupling."""
     fundamental = harmonics(r_line(phases, hold), phases.period, [1])[0]
-    fundamental += hold.r_skew / phases.period * (np.exp(-1j * omega * phases.ra_close)
-                                                  - np.exp(-1j * omega * phases.ra_open))
     return float(np.sqrt(2) * np.abs(fundamental) / abs(gain(core, phases, hold)))
 
 
 def input_noise(core, phases, hold, frequency, density, temperature, at=1e3):
     """Input-referred noise density at frequency at (V/rtHz).
 
-    density is the one-sided .noise spectrum of aop - aon with one path in
-    reset (V^2/Hz). It is folded through A - B, divided onto the pre-holds
-    and halved in the crossed sum, and the kT/C samples are added.
+    density is the one-sided .noise spectrum of aop - aon in the window
+    (V^2/Hz); it is folded through the window onto X, and the kT/C of the
+    reset sample (C_cds in series with C_o) and of the hold sample is added.
     """
-    folded, _ = noise.folded_density(frequency, density, at, 1 / phases.period, phases.taps())
-    output = core.output_capacitance - hold.window_load + hold.cds
-    sampled = noise.held_ktc_density(temperature, hold.cds, hold.x_parasitic, hold.pre_hold, output,
-                                     hold.hold, phases.period)
-    held = (hold.sample_division / 2) ** 2 * folded + sampled
-    return float(np.sqrt(held) / gain(core, phases, hold))
+    folded, _ = noise.folded_density(frequency, density, at, 1 / phases.period, phases.window)
+    window_capacitance = hold.cds * core.output_capacitance / (hold.cds + core.output_capacitance)
+    sampled = noise.ktc_density(temperature, (window_capacitance, hold.hold), phases.period)
+    return float(np.sqrt(hold.x_division ** 2 * folded + sampled) / gain(core, phases, hold))
 
 
 def hold_pulses(factor, band=0.01):
-    """h pulses after the first full window until the error is within band."""
+    """H pulses after the first full window until the error is within band."""
     if not 0 < factor < 1:
         raise MeasurementError(f"hold factor {factor:.3g} outside 0 to 1")
     pulses, error = 1, factor
@@ -428,11 +286,10 @@ def hold_pulses(factor, band=0.01):
 def wake_time(core, hold, phases, synchroniser=2, bypass=2, band=0.01, release=20e-9):
     """Release to the held output within band, release just after a clock rise.
 
-    The synchroniser and the bypass take whole clocks, the first period in
-    which both paths read a full window one more, and each h pulse after it
-    leaves the hold factor of the error.
+    The synchroniser and the bypass take whole clocks, the first full window
+    one more, and each H pulse after it leaves the hold factor of the error.
     """
-    pulses = hold_pulses(hold.factor, band)
+    pulses = hold_pulses(hold.factor(core.output_capacitance), band)
     return (synchroniser + bypass + pulses) * phases.period - release
 
 
@@ -440,7 +297,7 @@ def valid_error(core, hold, bypass=2, valid=6):
     """Held output error when valid rises at count N_V, N_V - N_B pulses after the bypass."""
     if valid <= bypass:
         raise MeasurementError("valid must follow the bypass")
-    return hold.factor ** (valid - bypass)
+    return hold.factor(core.output_capacitance) ** (valid - bypass)
 
 
 def waveform(core, phases, level, points=400, orders=2000):

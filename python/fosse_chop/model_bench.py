@@ -25,10 +25,7 @@ GAIN_LEVELS = (0.0, 1e-3)
 
 # fit band of the core transfer, over the harmonics that carry the window integral
 FIT_BAND = (100e3, 20e6)
-# the output capacitance is read where the admittance is capacitive, and the split of the output's
-# own pull is fitted below that
 CAPACITIVE_BAND = (1e6, 3e6)
-ADMITTANCE_BAND = (100e3, 3e6)
 # the fit's error is reported up to the 20th harmonic of f_ch
 ERROR_BAND = (100e3, 10e6)
 
@@ -43,21 +40,16 @@ def read_sweep(path):
     return sweep["frequency"], sweep["re"] + 1j * sweep["im"]
 
 
-def inside_band(frequency, band, least=8):
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < least:
-        raise MeasurementError(f"too few points of the core sweep in {band[0]:g} to {band[1]:g} Hz")
-    return inside
-
-
 def fit_transfer(frequency, transfer, band=FIT_BAND):
-    """Gain factor G_m / C_o, the low quadratic s^2 + b_1 s + b_0 and the parasitic pole (rad/s).
+    """Gain factor G_m / C_o and the three poles (rad/s) of the core transfer.
 
-    The model is A s / ((s^2 + b_1 s + b_0)(1 + s / w_p)), so s / H is a cubic
+    The model is A s / ((s + w_o)(s + w_c)(1 + s / w_p)), so s / H is a cubic
     in s with real coefficients, fitted by weighted linear least squares.
-    The two low roots may be a complex pair, which the servo gives.
+    The lowest pole is the output's conductance, the middle one the C_s corner.
     """
-    inside = inside_band(frequency, band)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 8:
+        raise MeasurementError("too few points of the core transfer in the fit band")
     scale = 2 * np.pi * 1e6
     s = 2j * np.pi * frequency[inside] / scale
     target = s / transfer[inside]
@@ -66,77 +58,49 @@ def fit_transfer(frequency, transfer, band=FIT_BAND):
     coefficients = np.linalg.lstsq(np.concatenate([basis.real, basis.imag]),
                                    np.concatenate([weighted.real, weighted.imag]), rcond=None)[0]
     roots = np.roots(coefficients[::-1]) * scale
-    if np.any(roots.real >= 0):
-        raise MeasurementError(f"core transfer has a pole in the right half plane: {roots}")
-    roots = roots[np.argsort(np.abs(roots))]
-    if abs(roots[2].imag) > 1e-6 * abs(roots[2].real):
-        raise MeasurementError(f"core transfer's highest pole is not real: {roots}")
-    parasitic = -roots[2].real
-    linear, constant = float(-(roots[0] + roots[1]).real), float((roots[0] * roots[1]).real)
+    if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)) or np.any(roots.real >= 0):
+        raise MeasurementError(f"core transfer does not fit three real poles: {roots}")
+    output, corner, parasitic = np.sort(-roots.real)
     factor = scale ** 2 / (parasitic * coefficients[3])
-    return factor, linear, constant, parasitic
+    return factor, output, corner, parasitic
 
 
 def fit_core(folder):
-    """Core from its transfer and output admittance.
-
-    The transfer fixes G_m / C_o, the low quadratic and the parasitic pole,
-    and C_o is the admittance's capacitance in its capacitive band. What is
-    left is how the output's own pull splits between G_o and the servo's
-    pull on the pair's memory, which is the G_o whose admittance best
-    matches the measured one below the capacitive band.
-    """
     frequency, transfer = read_sweep(folder / "core_transfer.txt")
-    factor, linear, constant, parasitic = fit_transfer(frequency, transfer)
+    factor, output, corner, parasitic = fit_transfer(frequency, transfer)
     swept, impedance = read_sweep(folder / "core_impedance.txt")
-    admittance = 1 / impedance
-    capacitive = inside_band(swept, CAPACITIVE_BAND, least=1)
-    capacitance = float(np.mean(admittance[capacitive].imag / (2 * np.pi * swept[capacitive])))
+    inside = (swept >= CAPACITIVE_BAND[0]) & (swept <= CAPACITIVE_BAND[1])
+    if not np.any(inside):
+        raise MeasurementError("no point of the output impedance in its capacitive band")
+    capacitance = float(np.mean((1 / impedance[inside]).imag / (2 * np.pi * swept[inside])))
     if capacitance <= 0 or factor <= 0:
         raise MeasurementError("core output capacitance or transconductance not positive")
     transconductance = factor * capacitance
-
-    def core_for(conductance):
-        corner = linear - conductance / capacitance
-        servo = (capacitance * constant - conductance * corner) / transconductance
-        return model.Core(transconductance, capacitance, transconductance / (2 * corner), conductance, parasitic,
-                          servo)
-
-    # the C_s corner must stay positive, so G_o stays below C_o b_1
-    below = inside_band(swept, (ADMITTANCE_BAND[0], CAPACITIVE_BAND[0]), least=4)
-    candidates = capacitance * linear * np.linspace(-1, 1, 2001)[:-1]
-    errors = [np.max(np.abs(core_for(value).admittance(swept[below]) / admittance[below] - 1))
-              for value in candidates]
-    core = core_for(candidates[int(np.argmin(errors))])
+    core = model.Core(transconductance, capacitance, transconductance / (2 * corner),
+                      output * capacitance, parasitic)
     inside = (frequency >= ERROR_BAND[0]) & (frequency <= ERROR_BAND[1])
     error = float(np.max(np.abs(core.transfer(frequency[inside]) / transfer[inside] - 1)))
     return core, error
 
 
-PHASE_EDGES = ("clk_rise_s", "sa_close_s", "sa_open_s", "h_close_s", "h_open_s", "ra_close_s", "rb_open_s",
-               "phi2_open_s", "phi1_close_s", "q_close_s", "clk_fall_s", "q_open_s", "sb_close_s", "sb_open_s",
-               "rb_close_s", "ra_open_s", "phi1_open_s", "phi2_close_s")
+PHASE_EDGES = ("clk_rise_s", "clk_fall_s", "h_close_s", "h_open_s", "phi2_open_s", "phi1_close_s",
+               "r_close_s", "r_open_s", "phi1_open_s", "phi2_close_s")
 
 
 def fit_phases(folder):
-    return fit_phases_log(folder / "run.log")
-
-
-def fit_phases_log(path):
-    edges = read_measures(path, PHASE_EDGES)
+    edges = read_measures(folder / "run.log", PHASE_EDGES)
     rise = edges["clk_rise_s"]
     times = {name[:-2]: edges[name] - rise for name in PHASE_EDGES}
-    # the chopper's opening edges are checked here and not used by the model
-    if not (times["rb_open"] < times["phi2_open"] < times["phi1_close"]
-            and times["ra_open"] < times["phi1_open"] < times["phi2_close"]):
-        raise MeasurementError(f"chopper edges out of order: {times}")
-    phases = model.Phases(**{name: times[name] for name in model.SEQUENCE + ("q_close",)})
-    phases.check()
-    return phases
+    order = ("h_close", "h_open", "phi2_open", "phi1_close", "r_close", "clk_fall", "r_open", "phi1_open",
+             "phi2_close")
+    if any(times[later] <= times[earlier] for earlier, later in zip(order, order[1:])):
+        raise MeasurementError(f"clock edges out of order: {times}")
+    return model.Phases(h_close=times["h_close"], h_open=times["h_open"], phi1_close=times["phi1_close"],
+                        r_close=times["r_close"], r_open=times["r_open"], phi2_close=times["phi2_close"])
 
 
-CDS_MEASURES = ("x_ratio", "sample_ratio", "hold_ratio", "load_one_f", "load_both_f", "sample_a", "sample_b",
-                "held_open", "held_closed", "skew_area", "side_sample", "side_hold")
+CDS_MEASURES = ("x_ratio", "hold_ratio", "load_open_f", "load_closed_f", "hold_step", "reset_step",
+                "r_coupling", "side_hold_step", "side_reset_step")
 
 
 def fit_hold(folder):
@@ -145,26 +109,19 @@ def fit_hold(folder):
 
 def fit_hold_log(path):
     values = read_measures(path, CDS_MEASURES)
-    x_ratio, sample_ratio, hold_ratio = values["x_ratio"], values["sample_ratio"], values["hold_ratio"]
-    if not 0 < hold_ratio < sample_ratio < x_ratio < 1:
-        raise MeasurementError(f"cds ratios out of order: X {x_ratio:.4g}, sample {sample_ratio:.4g}, "
-                               f"hold {hold_ratio:.4g}")
+    x_ratio, hold_ratio = values["x_ratio"], values["hold_ratio"]
+    if not 0 < hold_ratio < x_ratio < 1:
+        raise MeasurementError(f"cds ratios out of order: X {x_ratio:.4g}, hold {hold_ratio:.4g}")
 
-    # closing the second reset adds C_A less C_A in series with X's parasitic, which is C_A times the X ratio
-    cds = (values["load_both_f"] - values["load_one_f"]) / x_ratio
+    # closing R adds C_cds in series with X's parasitic, which is C_cds times the X ratio
+    cds = (values["load_closed_f"] - values["load_open_f"]) / x_ratio
     if cds <= 0:
-        raise MeasurementError("series capacitance not positive")
+        raise MeasurementError("C_cds not positive")
     parasitic = cds * (1 / x_ratio - 1)
-    pre_hold = cds / sample_ratio - cds - parasitic
-    hold = cds / hold_ratio - cds - parasitic - 2 * pre_hold
-    if pre_hold <= 0 or hold <= 0:
-        raise MeasurementError(f"pre-hold {pre_hold:.3g} F or held load {hold:.3g} F not positive")
-    crossed = (values["sample_a"] - values["sample_b"]) / 2
-    return model.Hold(cds=cds, x_parasitic=parasitic, pre_hold=pre_hold, hold=hold,
-                      sample_step_a=values["sample_a"], sample_step_b=values["sample_b"],
-                      hold_step=values["held_open"] - crossed,
-                      r_coupling=values["held_closed"] - values["held_open"],
-                      r_skew=values["skew_area"]), values
+    hold = cds * (1 / hold_ratio - 1) - parasitic
+    return model.Hold(cds=cds, x_parasitic=parasitic, hold=hold,
+                      reset_step=values["reset_step"], hold_step=values["hold_step"],
+                      r_coupling=values["r_coupling"]), values
 
 
 def fit_chopper(folder):
@@ -198,28 +155,22 @@ def figures(parameters, temperature):
                                             parameters["noise_density"], temperature) * 1e9,
         "model_wake_us": model.wake_time(core, hold, phases) * 1e6,
         "model_valid_error_pct": model.valid_error(core, hold) * 100,
-        "hold_factor": hold.factor,
+        "hold_factor": hold.factor(core.output_capacitance),
         "gm_us": core.transconductance * 1e6,
         "c_out_pf": core.output_capacitance * 1e12,
-        "c_own_pf": (core.output_capacitance - hold.window_load) * 1e12,
         "c_s_pf": core.coupling_capacitance * 1e12,
         "cs_corner_khz": core.corner / (2 * np.pi) / 1e3,
         "g_out_us": core.output_conductance * 1e6,
         "output_pole_mhz": core.output_pole / (2 * np.pi) / 1e6,
-        "servo_rate_krad_s": core.servo_rate / 1e3,
         "core_fit_error_pct": parameters["fit_error"] * 100,
-        "c_series_pf": hold.cds * 1e12,
+        "c_cds_pf": hold.cds * 1e12,
         "c_x_ff": hold.x_parasitic * 1e15,
-        "c_pre_pf": hold.pre_hold * 1e12,
         "c_ht_pf": hold.hold * 1e12,
-        "sample_division": hold.sample_division,
-        "window_a_ns": phases.window_a * 1e9,
-        "window_b_ns": phases.window_b * 1e9,
-        "ra_duty_pct": phases.ra_duty * 100,
-        "r_coupling_uv": hold.r_coupling * 1e6,
-        "r_skew_uv_ns": hold.r_skew * 1e15,
-        "sample_step_a_uv": hold.sample_step_a * 1e6,
-        "sample_step_b_uv": hold.sample_step_b * 1e6,
+        "x_division": hold.x_division,
+        "window_ns": phases.window * 1e9,
+        "r_duty_pct": phases.r_duty * 100,
+        "r_coupling_mv": hold.r_coupling * 1e3,
+        "reset_step_uv": hold.reset_step * 1e6,
         "hold_step_uv": hold.hold_step * 1e6,
     }
 

@@ -1,9 +1,9 @@
 """Records of the model too long for CI, from the fits that the model bench left per corner.
 
-Mismatch draws move the per-side pedestals of the pre-holds and the held outputs and the chopper's
-per-side disturbance. Each is taken as proportional to the channel charge of its NMOS, so its
-relative sigma is the kit's V_T sigma of that device over a 0.25 V overdrive. The tone is set by
-the ra lines' coupling onto the held outputs, which the kit draws no mismatch for.
+Mismatch draws move the per-side charge steps of the CDS switches and the chopper's per-side
+disturbance. Each is taken as proportional to the channel charge of its NMOS, so its relative
+sigma is the kit's V_T sigma of that device over a 0.25 V overdrive. The tone is set by the R
+line's coupling onto the held outputs, which the kit draws no mismatch for.
 """
 
 import argparse
@@ -21,9 +21,7 @@ DRAWS = 1000
 OVERDRIVE = 0.25
 # kit V_T sigma of sg13_lv_nmos is 3.9 mV um over sqrt(W L)
 NMOS_VT_SIGMA = 3.9e-3
-# a pre-hold's pedestal holds the charge of its reset and its sample switch, both 2 um by 0.5 um; it is
-# drawn whole with the sigma of one, as if the two were fully correlated
-SWITCH_AREAS = {"sample": 2 * 0.5, "hold": 3 * 0.5, "chopper": 15 * 0.5}
+SWITCH_AREAS = {"reset": 2 * 0.5, "hold": 3 * 0.5, "chopper": 15 * 0.5}
 
 
 def load(path):
@@ -64,14 +62,13 @@ def mismatch(fit):
     def drawn(side, device):
         return side * relative_sigma(device) * random.standard_normal((DRAWS, 2)) @ np.array([1.0, -1.0])
 
-    path_a = hold.sample_step_a + drawn(steps["side_sample"], "sample")
-    path_b = hold.sample_step_b + drawn(steps["side_sample"], "sample")
-    held = hold.hold_step + drawn(steps["side_hold"], "hold")
+    reset = hold.reset_step + drawn(steps["side_reset_step"], "reset")
+    held = hold.hold_step + drawn(steps["side_hold_step"], "hold")
     spike = spikes["spike_diff"] + drawn(spikes["spike_p"], "chopper")
-    # every term is linear in the drawn steps, so each is scaled from one evaluation
+    # both terms are linear in the drawn steps, so each is scaled from one evaluation
     gain = model.gain(core, phases, hold)
     unit_spike = model.chopper_offset(core, phases, hold, 1e-12) / 1e-12
-    offsets = -((path_a - path_b) / 2 + held + hold.r_coupling * phases.ra_duty) / gain + unit_spike * spike
+    offsets = -(reset + held + hold.r_coupling * phases.r_duty) / gain + unit_spike * spike
     print(f"  {DRAWS} draws, seed {SEED}: offset mean {offsets.mean() * 1e6:.3f} uV, sigma "
           f"{offsets.std() * 1e6:.4f} uV, largest magnitude {np.abs(offsets).max() * 1e6:.3f} uV; "
           f"tone {model.tone(core, phases, hold) * 1e6:.3f} uV in every draw")

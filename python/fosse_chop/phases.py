@@ -6,26 +6,17 @@ from .waveform import MeasurementError, crossings
 
 # (name, earlier line and edge, later line and edge) at the rising clock edge
 AT_RISE = (
-    ("sa_width", ("sa", True), ("sa", False)),
-    ("gap_sa_h", ("sa", False), ("h", True)),
     ("h_width", ("h", True), ("h", False)),
-    ("gap_h_ra", ("h", False), ("ra", True)),
-    ("gap_ra_rb", ("ra", True), ("rb", False)),
-    ("gap_rb_phi2", ("rb", False), ("phi2", False)),
+    ("gap_h_phi2", ("h", False), ("phi2", False)),
     ("gap_phi2_phi1", ("phi2", False), ("phi1", True)),
+    ("gap_phi1_r", ("phi1", True), ("r", True)),
 )
 
 # the same at the falling clock edge
 AT_FALL = (
-    ("gap_q_sb", ("q", False), ("sb", True)),
-    ("sb_width", ("sb", True), ("sb", False)),
-    ("gap_sb_rb", ("sb", False), ("rb", True)),
-    ("gap_rb_ra", ("rb", True), ("ra", False)),
-    ("gap_ra_phi1", ("ra", False), ("phi1", False)),
+    ("gap_r_phi1", ("r", False), ("phi1", False)),
     ("gap_phi1_phi2", ("phi1", False), ("phi2", True)),
 )
-
-LINES = tuple(sorted({line for _, *pairs in AT_RISE + AT_FALL for line, _ in pairs}))
 
 
 def _first_after(times, after, limit):
@@ -46,7 +37,7 @@ def phase_gaps(record, vdd, after, window=200e-9, before=None):
     clock_rise = crossings(time, record["clk"], level, rising=True)
     clock_fall = crossings(time, record["clk"], level, rising=False)
     edges = {}
-    for line in LINES:
+    for line in ("h", "phi1", "phi2", "r"):
         edges[(line, True)] = crossings(time, record[line], level, rising=True)
         edges[(line, False)] = crossings(time, record[line], level, rising=False)
 
@@ -88,12 +79,6 @@ def common_mode_error(record, start, end=None):
     """Mean of (aop + aon) / 2 less vcm between two times."""
     inside = _between(record["time"], start, end)
     return float(np.mean((record["aop"][inside] + record["aon"][inside]) / 2 - record["vcm"][inside]))
-
-
-def differential_mean(record, start, end=None):
-    """Mean of aop - aon between two times."""
-    inside = _between(record["time"], start, end)
-    return float(np.mean(record["aop"][inside] - record["aon"][inside]))
 
 
 def lowest_output(record, start, end=None):

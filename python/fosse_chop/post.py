@@ -38,12 +38,11 @@ def _print(figures):
 
 
 def channel(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm") + phases.LINES)
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm", "phi1", "phi2", "r", "h"))
     value = extract.step_gain(record, -arguments.step, arguments.step, vdd)
     error, valid_time = extract.valid_error(record, vdd)
     figures = {"fullscale_gain_db": extract.gain_db(value), "valid_error_pct": error * 100,
-               "valid_us": valid_time * 1e6,
-               "step_error_pct": extract.step_error(record, -arguments.step, arguments.step, vdd) * 100}
+               "valid_us": valid_time * 1e6}
     # the phases, and aop and aon, are judged from valid to the second power-down, at -5 mV
     sleep = crossings(record["time"], record["pd"], vdd / 2, rising=True)
     sleep = sleep[sleep > valid_time]
@@ -58,20 +57,13 @@ def channel(folder, vdd, arguments):
 
 
 def offset(folder, vdd, arguments):
-    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid", "aop", "aon", "vcm"))
+    record = read_wrdata(folder / "wave.txt", TRANSIENT + ("valid",))
     residual, tone, value = extract.offset_tone(record, arguments.step, vdd)
     wake, _ = extract.wake_time(record, vdd, arguments.step)
     error, valid_time = extract.valid_error(record, vdd, level=arguments.step)
-
-    # the servo's range and the CMFB's hold over the first period after valid
-    period = 1 / arguments.clock
-    differential = phases.differential_mean(record, valid_time, valid_time + period)
-    common = phases.common_mode_error(record, valid_time, valid_time + period)
     return {"offset_uv": abs(residual) * 1e6, "offset_signed_uv": residual * 1e6,
             "tone_uv": tone * 1e6, "gain_db": extract.gain_db(value),
-            "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6,
-            "aop_aon_mean_mv": abs(differential) * 1e3, "aop_aon_mean_signed_mv": differential * 1e3,
-            "aop_aon_cm_error_mv": abs(common) * 1e3}
+            "wake_us": wake * 1e6, "valid_error_pct": error * 100, "valid_us": valid_time * 1e6}
 
 
 def gain(folder, vdd, arguments):
@@ -104,13 +96,10 @@ def noise_figure(folder, vdd, arguments):
     period = 1 / arguments.clock
     folded, baseband = noise.folded_density(
         spectrum["frequency"], spectrum["onoise_spectrum"] ** 2, arguments.at, arguments.clock,
-        noise.two_path_taps(arguments.window, period))
+        period / 2 + arguments.hold)
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    sampled = noise.held_ktc_density(temperature, arguments.c_series, arguments.c_x, arguments.c_pre,
-                                     arguments.c_out, arguments.c_held, period)
-    # each path's window reaches its pre-hold divided by C_A / (C_A + C_X + C_p), and the crossed sum halves A - B
-    division = arguments.c_series / (arguments.c_series + arguments.c_x + arguments.c_pre)
-    held = (division / 2) ** 2 * folded + sampled
+    sampled = noise.ktc_density(temperature, (arguments.c_window, arguments.c_hold), period)
+    held = folded + sampled
     return {"noise_nv": np.sqrt(held) / value * 1e9,
             "noise_baseband_share_pct": baseband / folded * 100,
             "noise_ktc_share_pct": sampled / held * 100,
@@ -168,12 +157,12 @@ def main(argv=None):
     commands.add_parser("cmfb_loop")
     commands.add_parser("dc_loop")
     commands.add_parser("window").add_argument("--at", type=float, default=500e3)
-    commands.choices["offset"].add_argument("--clock", type=float, default=500e3)
     noise_command = commands.choices["noise"]
     noise_command.add_argument("--at", type=float, default=1e3)
     noise_command.add_argument("--clock", type=float, default=500e3)
-    for option in ("--window", "--c-series", "--c-x", "--c-pre", "--c-out", "--c-held"):
-        noise_command.add_argument(option, type=float, required=True)
+    noise_command.add_argument("--hold", type=float, required=True)
+    noise_command.add_argument("--c-window", type=float, required=True)
+    noise_command.add_argument("--c-hold", type=float, required=True)
     arguments = parser.parse_args(argv)
 
     handlers = {"channel": channel, "offset": offset, "gain": gain, "wakeup": wakeup,
