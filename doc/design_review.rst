@@ -188,7 +188,7 @@ reason that it is still open, and the bench or run that covers it.
      - Open. A two-path CDS read a constant output current at 0.6% of what one path reads (CDS
        bench, typ), but in the whole channel it clipped at full scale (R20). A second build, with
        the pre-holds joined to x in reset and a 70 ns reset swap, kept 0.26% at typ and slow_cold
-       (CDS bench, schematic). It has not been run in the channel.
+       (CDS bench, schematic). In the whole channel only its gain bench has run, at typ.
      - ``offset`` and ``tone`` over mismatch; listed in ``signoff/pending``
    * - R14
      - R loads the outputs in phi1 only, so every change of amplitude moves the period mean into
