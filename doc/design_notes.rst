@@ -400,7 +400,11 @@ A clock generator for the joined pre-holds ran where the earlier two had stopped
    non-overlap from 2.15 to 3.71 ns, and the window difference stayed within 0.35 ns (block_clockgen,
    schematic, typ, fast_hot, slow_hot and slow_cold). h is below the planned 10 ns at fast_hot, and
    the block bench's power-down figure at fast_hot read 221 nA, which has not been split by block
-   yet. Every one of these runs reached its end.
+   yet. Every one of these block runs reached its end, but the gain bench at slow_cold stopped
+   with "timestep too small" 3 ns after the release, where pd_b rose slowly under its loads. A
+   later cut with a separate pd copy for the clock logic, which is not in this history, stopped at
+   17.1 us, where a slow delay node crossed its gate's threshold (gain bench, slow_cold,
+   schematic).
 
 The whole channel ran on the second build, with the gain of the earlier core
    The gain bench (+1 mV from the release, then 0 V, 54 us) ran to its end at typ with the second
