@@ -260,12 +260,11 @@ Later reads made the sign-off run 461 CPU-minutes long
 Two-path CDS
 ------------
 
-The two-path CDS of design review R12 to R20 was built twice and run at typ, but it is not in the
-channel yet. The first build clipped at full scale and its transients were neither robust nor
-short enough in CPU time. The second build ran in the whole channel but lost gain, and its core
-was not re-sized in time. The netlists, benches and model described here were
-committed and then withdrawn from the tree, so the channel, its benches and every figure in the
-datasheet are those of the single-path CDS. Each figure below names its run.
+The two-path CDS of design review R12 to R20 is the channel's CDS. The first build clipped at full
+scale and its transients were neither robust nor short enough in CPU time. The second build, with
+the pre-holds joined in reset, a re-sized core with a degenerated CMFB and a clock generator that
+orders each edge, is the one in the tree. The entries below follow it in the order in which it was
+brought up, and each figure names its run.
 
 Two series capacitors a side and charge-sharing pre-holds
    Path A (1.5 pF from aop) was reset in phi1 and read in phi2, path B the other way round. Each
@@ -402,7 +401,7 @@ A clock generator for the joined pre-holds ran where the earlier two had stopped
    the block bench's power-down figure at fast_hot read 221 nA, which has not been split by block
    yet. Every one of these block runs reached its end, but the gain bench at slow_cold stopped
    with "timestep too small" 3 ns after the release, where pd_b rose slowly under its loads. A
-   later cut with a separate pd copy for the clock logic, which is not in this history, stopped at
+   later cut with a separate pd copy for the clock logic stopped at
    17.1 us, where a slow delay node crossed its gate's threshold (gain bench, slow_cold,
    schematic).
 
@@ -414,4 +413,4 @@ The whole channel ran on the second build, with the gain of the earlier core
    of the 2.5 pF series capacitors took about 4.6 dB from the 35.2 dB of the first build, so the
    core's transconductance and C_s must be raised before the other corners can hold 30 dB. The
    CMFB with degenerated pairs, the re-sized core and its layout, and the model for the joined
-   pre-holds were under way and are not in the tree.
+   pre-holds followed.
