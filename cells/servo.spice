@@ -67,16 +67,24 @@ xsp fp gp sp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; we
 xsn fn gn sn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion, 2/gm of 80 kohm
 
 * degeneration
-* a shared tail keeps its noise and mismatch common mode, and the 0.1 v drop over each side sets
-* the four units in parallel
-xrsp1 sp st vss rhigh w=0.5u l=128u ; 104 kohm a side
+* a shared tail keeps its noise and mismatch common mode. Eight units in parallel give 52 kohm a side
+* and about 5.4 uS, so that the load's mismatch current leaves the mean of aop - aon well inside 100 mv
+xrsp1 sp st vss rhigh w=0.5u l=128u ; 416 kohm each
 xrsp2 sp st vss rhigh w=0.5u l=128u
 xrsp3 sp st vss rhigh w=0.5u l=128u
 xrsp4 sp st vss rhigh w=0.5u l=128u
+xrsp5 sp st vss rhigh w=0.5u l=128u
+xrsp6 sp st vss rhigh w=0.5u l=128u
+xrsp7 sp st vss rhigh w=0.5u l=128u
+xrsp8 sp st vss rhigh w=0.5u l=128u
 xrsn1 sn st vss rhigh w=0.5u l=128u
 xrsn2 sn st vss rhigh w=0.5u l=128u
 xrsn3 sn st vss rhigh w=0.5u l=128u
 xrsn4 sn st vss rhigh w=0.5u l=128u
+xrsn5 sn st vss rhigh w=0.5u l=128u
+xrsn6 sn st vss rhigh w=0.5u l=128u
+xrsn7 sn st vss rhigh w=0.5u l=128u
+xrsn8 sn st vss rhigh w=0.5u l=128u
 
 * tail
 xts st vbn vss vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.4x the iref diode, 2 ua

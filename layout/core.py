@@ -96,9 +96,9 @@ MOS_ROWS = [
      [("XY", 1, 0.13, {"X": ("x", "pd_b", "vdd"), "Y": ("vsource", "pd_b", "vdd")})]),
 ]
 
-# rhigh units of the left half: the aop string (16 units of R1, then 4 of R2), four servo
+# rhigh units of the left half: the aop string (16 units of R1, then 4 of R2), eight servo
 # degeneration units into st, and the cmfb's degeneration, two units across ta and tr
-RES_PATTERN = "P" * 20 + "SSSS" + "UU"
+RES_PATTERN = "P" * 20 + "S" * 8 + "UU"
 RES_LENGTH = 128
 STRING = ["aop"] + [f"r1p{k}" for k in range(1, 16)] + ["gp"] + [f"r2p{k}" for k in range(1, 4)] + ["kp"]
 EXTERNAL = {"aop", "gp", "kp"}

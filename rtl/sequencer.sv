@@ -11,15 +11,13 @@ module sequencer #(
 
   localparam int WIDTH = $clog2(N_V + 1);
 
-  // reset synchroniser
-  logic [1:0] sync;
-  logic       run_n;
+  // reset synchroniser, one flip-flop: at 500 khz its output has most of a period to resolve
+  // before the counter samples it
+  logic run_n;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= '0;
-    else        sync <= {sync[0], 1'b1};
-
-  assign run_n = sync[1];
+    if (!rst_n) run_n <= 1'b0;
+    else        run_n <= 1'b1;
 
   // edge counter in Gray code, saturates at N_V; one bit moves at each edge, so the bypass decoded
   // from it has no glitch and needs no register of its own

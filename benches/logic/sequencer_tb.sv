@@ -4,9 +4,10 @@ module sequencer_tb;
 
   localparam int N_B = 2;
   localparam int N_V = 6;
-  localparam int HOLD_EDGES   = 2;
-  localparam int BYPASS_EDGES = 2 + N_B;
-  localparam int VALID_EDGES  = 2 + N_V;
+  localparam int SYNC = 1;
+  localparam int HOLD_EDGES   = SYNC;
+  localparam int BYPASS_EDGES = SYNC + N_B;
+  localparam int VALID_EDGES  = SYNC + N_V;
 
   localparam realtime T           = 2000.0;
   localparam realtime T_H         = 15.0;

@@ -526,7 +526,7 @@ def hold_pulses(factor, band=0.01):
     return pulses
 
 
-def wake_time(core, hold, phases, synchroniser=2, bypass=2, band=0.01, release=20e-9):
+def wake_time(core, hold, phases, synchroniser=1, bypass=2, band=0.01, release=20e-9):
     """Release to the held output within band, release just after a clock rise.
 
     The synchroniser and the bypass take whole clocks, the first period in
