@@ -414,3 +414,44 @@ The whole channel ran on the second build, with the gain of the earlier core
    core's transconductance and C_s must be raised before the other corners can hold 30 dB. The
    CMFB with degenerated pairs, the re-sized core and its layout, and the model for the joined
    pre-holds followed.
+
+Large steps across gate transitions stopped ngspice at the phase edges
+   With the later clock generator, the re-sized core and chgtol = 1e-13 the gain bench stopped with
+   "timestep too small" at slow_cold 131 ns after a clock fall, and the channel bench at typ
+   0.8 ns after the fall at which ``valid`` is registered. In every stop the last accepted step
+   was about 11 ns long and carried a squaring gate of a delay chain halfway through its
+   transition (b3 from 0.02 to 0.52 V). A logic node of a few fF holds a few fC, so a charge
+   tolerance of 0.1 pC left its truncation error unchecked. The node that ngspice names (shunt_p
+   or inp) is only the first node of the list that failed to converge. On the gain bench at
+   slow_cold neither a Thevenin source in place of the 1 A into 1 mohm, nor itl4 = 40, gmin =
+   1e-11, a 5 ns step limit, the default solver in place of KLU, trtol = 3 or 20 fF on inp and inn
+   ran to the end, and neither did ideal resistors in the delay chains, the earlier clock
+   generator, trap integration or the chopper without junction areas on the channel bench. Ideal
+   chopper switches ran past 14 us (that run was not followed to its end), the chopper's m = 3
+   written out as separate instances moved the stop to a later edge, and a 1 Tohm shunt on every
+   node ran the gain bench to its end but stopped the channel bench at 7.1 us. trtol = 1 and chgtol = 1e-14 ran the gain and
+   channel benches to their end with about 18,500 points in 54 us against 9,700, and at 1e-14 the
+   wakeup bench still stopped at slow_hot (48.1 us). chgtol = 5e-15 ran that deck to its end with
+   21,439 points, and 1e-15 with 32,087. The decks now run with chgtol = 5e-15 (all scratch runs
+   of the bench decks, one thread each on a loaded machine).
+
+The degeneration bypass left the servo short of charge when the bypass ended
+   With a switch across the servo's degeneration during the bypass, the servo's transconductance
+   fell about 3.6 times when the bypass ended, and C_f then had to charge through R1 and R2 to
+   the larger voltage that the same mismatch current needs. In the offset bench at typ, the +1 mV
+   level of the samples with the largest mismatch crept by up to 1.3 mV (2.6%) between 17 and
+   35 us, mean(aop - aon) read 121 and -109 mV in the first period after ``valid``, and none of
+   the six samples passed the settled check. With the switch held open the same two samples read
+   58 and -33 mV and their +1 mV levels stayed within 0.12 mV from 19 us on (offset bench, typ,
+   extracted core, two samples with the switch's gate tied low, scratch runs). The switch is gone
+   from the schematic and the layout. Ten samples without it gave an offset of 1.0 to 13.6 uV, a
+   tone of 0.02 to 0.36 uV, a gain of 33.97 to 34.25 dB, a wake-up of 11.98 to 13.98 us and an
+   error at ``valid`` of at most 0.135%, but mean(aop - aon) reached 90.3 mV against 100 (offset
+   bench, typ, extracted core, ten samples, with the two-flip-flop synchroniser).
+
+The servo's range over mismatch was close to its limit
+   With four degeneration units a side (104 kohm) the servo has about 3.5 uS, and one of ten
+   samples at typ held mean(aop - aon) at 90.3 mV. Eight units (52 kohm) give about 5.4 uS. A
+   sample that read 58 mV with four read 40 mV with eight, and settled as well (scratch run,
+   typ, extracted core, extra units added to the extraction, which also changes that sample's
+   draws). The core is drawn with eight units a side.

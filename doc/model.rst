@@ -207,13 +207,13 @@ the switches' own noise enters only as kT/C.
 Wake-up and valid
 -----------------
 
-After the release, two synchroniser clocks and N_B bypass clocks pass, and the first period in
+After the release, one synchroniser clock and N_B bypass clocks pass, and the first period in
 which both paths read a full window ends with the first useful h pulse. Each pulse leaves the hold
 factor a of the held output's error, so the wake-up, with the release t_r after a clock rise, is
 
 .. math::
 
-   t_\mathrm{wake} = (2 + N_B + N_h) \, T - t_r, \qquad N_h = \min \{ n : a^n \le 1\% \}
+   t_\mathrm{wake} = (1 + N_B + N_h) \, T - t_r, \qquad N_h = \min \{ n : a^n \le 1\% \}
 
 and the error when valid rises at count N_V is a^(N_V - N_B).
 
