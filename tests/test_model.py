@@ -234,8 +234,9 @@ def test_hold_pulses_to_one_percent():
 def test_wake_time_counts_whole_clocks():
     hold = series_hold(pre_hold=1.2e-12, hold=0.8e-12)
     assert hold.factor == pytest.approx(0.25)
-    assert model.wake_time(integrator(), hold, edge_phases()) == pytest.approx((2 + 2 + 4) * PERIOD - 20e-9)
-    assert model.wake_time(integrator(), hold, edge_phases(), bypass=1) == pytest.approx(7 * PERIOD - 20e-9)
+    assert model.wake_time(integrator(), hold, edge_phases()) == pytest.approx((1 + 2 + 4) * PERIOD - 20e-9)
+    assert model.wake_time(integrator(), hold, edge_phases(), bypass=1) == pytest.approx(6 * PERIOD - 20e-9)
+    assert model.wake_time(integrator(), hold, edge_phases(), synchroniser=2) == pytest.approx(8 * PERIOD - 20e-9)
     assert model.valid_error(integrator(), hold) == pytest.approx(0.25 ** 4)
     with pytest.raises(MeasurementError):
         model.valid_error(integrator(), hold, bypass=3, valid=3)
