@@ -260,12 +260,15 @@ Later reads made the sign-off run 461 CPU-minutes long
 Two-path CDS
 ------------
 
-The two-path CDS of design review R12 to R20 was built twice and run at typ, but it is not in the
-channel yet. The first build clipped at full scale and its transients were neither robust nor
-short enough in CPU time. The second build ran in the whole channel but lost gain, and its core
-was not re-sized in time. The netlists, benches and model described here were
-committed and then withdrawn from the tree, so the channel, its benches and every figure in the
-datasheet are those of the single-path CDS. Each figure below names its run.
+The two-path CDS of design review R12 to R20 was built twice. The first build clipped at full
+scale. The second, with the pre-holds joined in reset, was brought into the whole channel with a
+re-sized core, a degenerated CMFB, a mirrored core layout, a clock generator that orders each edge
+and a model fitted to it. It meets the gain, wake-up, offset and tone rows wherever its transients
+run to their end, but its full-scale levels still move over their averaged periods, and about one
+transient in twenty stops with "timestep too small", so a sign-off run cannot be predicted yet.
+Its netlists, benches, layout and model are in the history (the merges of the integration branch)
+and not in the tree, so the channel, its benches and every figure in the datasheet are those of the
+single-path CDS. Each figure below names its run.
 
 Two series capacitors a side and charge-sharing pre-holds
    Path A (1.5 pF from aop) was reset in phi1 and read in phi2, path B the other way round. Each
@@ -402,7 +405,7 @@ A clock generator for the joined pre-holds ran where the earlier two had stopped
    the block bench's power-down figure at fast_hot read 221 nA, which has not been split by block
    yet. Every one of these block runs reached its end, but the gain bench at slow_cold stopped
    with "timestep too small" 3 ns after the release, where pd_b rose slowly under its loads. A
-   later cut with a separate pd copy for the clock logic, which is not in this history, stopped at
+   later cut with a separate pd copy for the clock logic stopped at
    17.1 us, where a slow delay node crossed its gate's threshold (gain bench, slow_cold,
    schematic).
 
@@ -414,4 +417,120 @@ The whole channel ran on the second build, with the gain of the earlier core
    of the 2.5 pF series capacitors took about 4.6 dB from the 35.2 dB of the first build, so the
    core's transconductance and C_s must be raised before the other corners can hold 30 dB. The
    CMFB with degenerated pairs, the re-sized core and its layout, and the model for the joined
-   pre-holds were under way and are not in the tree.
+   pre-holds followed.
+
+Large steps across gate transitions stopped ngspice at the phase edges
+   With the later clock generator, the re-sized core and chgtol = 1e-13 the gain bench stopped with
+   "timestep too small" at slow_cold 131 ns after a clock fall, and the channel bench at typ
+   0.8 ns after the fall at which ``valid`` is registered. In every stop the last accepted step
+   was about 11 ns long and carried a squaring gate of a delay chain halfway through its
+   transition (b3 from 0.02 to 0.52 V). A logic node of a few fF holds a few fC, so a charge
+   tolerance of 0.1 pC left its truncation error unchecked. The node that ngspice names (shunt_p
+   or inp) is only the first node of the list that failed to converge. On the gain bench at
+   slow_cold neither a Thevenin source in place of the 1 A into 1 mohm, nor itl4 = 40, gmin =
+   1e-11, a 5 ns step limit, the default solver in place of KLU, trtol = 3 or 20 fF on inp and inn
+   ran to the end, and neither did ideal resistors in the delay chains, the earlier clock
+   generator, trap integration or the chopper without junction areas on the channel bench. Ideal
+   chopper switches ran past 14 us (that run was not followed to its end), the chopper's m = 3
+   written out as separate instances moved the stop to a later edge, and a 1 Tohm shunt on every
+   node ran the gain bench to its end but stopped the channel bench at 7.1 us. trtol = 1 and chgtol = 1e-14 ran the gain and
+   channel benches to their end with about 18,500 points in 54 us against 9,700, and at 1e-14 the
+   wakeup bench still stopped at slow_hot (48.1 us). chgtol = 5e-15 ran that deck to its end with
+   21,439 points, and 1e-15 with 32,087 (all scratch runs
+   of the bench decks, one thread each on a loaded machine). The integration's decks run with
+   chgtol = 5e-15; the single-path decks in the tree keep the default.
+
+The degeneration bypass left the servo short of charge when the bypass ended
+   With a switch across the servo's degeneration during the bypass, the servo's transconductance
+   fell about 3.6 times when the bypass ended, and C_f then had to charge through R1 and R2 to
+   the larger voltage that the same mismatch current needs. In the offset bench at typ, the +1 mV
+   level of the samples with the largest mismatch crept by up to 1.3 mV (2.6%) between 17 and
+   35 us, mean(aop - aon) read 121 and -109 mV in the first period after ``valid``, and none of
+   the six samples passed the settled check. With the switch held open the same two samples read
+   58 and -33 mV and their +1 mV levels stayed within 0.12 mV from 19 us on (offset bench, typ,
+   extracted core, two samples with the switch's gate tied low, scratch runs). The switch is gone
+   from the integration's schematic and layout. Ten samples without it gave an offset of 1.0 to 13.6 uV, a
+   tone of 0.02 to 0.36 uV, a gain of 33.97 to 34.25 dB, a wake-up of 11.98 to 13.98 us and an
+   error at ``valid`` of at most 0.135%, but mean(aop - aon) reached 90.3 mV against 100 (offset
+   bench, typ, extracted core, ten samples, with the two-flip-flop synchroniser).
+
+The servo's range over mismatch was close to its limit
+   With four degeneration units a side (104 kohm) the servo has about 3.5 uS, and one of ten
+   samples at typ held mean(aop - aon) at 90.3 mV. Eight units (52 kohm) give about 5.4 uS. A
+   sample that read 58 mV with four read 40 mV with eight, and settled as well (scratch run,
+   typ, extracted core, extra units added to the extraction, which also changes that sample's
+   draws). The integration's core is drawn with eight units a side.
+
+The kit's rhigh model is where the transients stop
+   chgtol = 5e-15 did not end the stops: one transient in about twenty still stopped, the noise
+   bench at slow_hot at 34.1 us for one. On the channel deck that stopped at 5.13 us (slow_cold,
+   schematic core, chgtol = 1e-13), every rhigh instance replaced by an ideal resistor of the same
+   value with 5 fF to its body at each end ran to 54 us with 10,355 points. Ideal resistors in the
+   clock generator alone moved the stop to 7.0 us, and the kit's model with its two parasitic
+   capacitances set to zero moved it to 12.1 us (scratch runs, one each). Every resistor of the
+   kit uses the same r3_cmc model, so another resistor is no way round it. Which term of the model
+   fails to converge is not known yet.
+
+The whole channel on the second build
+   With chgtol = 5e-15, the servo without its degeneration switch and with eight units a side, and
+   the one-flip-flop synchroniser, the benches gave (development run of every bench, extracted
+   core, four mismatch samples a corner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow_cold
+        - slow_hot
+        - fast_hot
+      * - settled gain, gain bench (dB)
+        - 34.26
+        - 34.82
+        - 32.20
+        - 33.61
+      * - wake-up after a -5 mV read, wakeup bench (us)
+        - 8.98
+        - 8.98
+        - 8.98
+        - 10.98
+      * - noise, estimate (nV/rtHz)
+        - 17.97
+        - 16.11
+        - stopped at 34.1 us
+        - 21.92
+      * - error when valid rises, channel bench (%)
+        - 0.038
+        - 0.051
+        - no figure
+        - 0.047
+
+   Over the four samples at typ the offset was 3.6 to 11.5 uV, the tone 0.09 to 0.23 uV, the gain
+   34.21 to 34.27 dB, the wake-up 9.98 us, the error at valid at most 0.36%, the largest
+   mean(aop - aon) 54.4 mV and the common-mode error at most 19.1 mV (offset bench). The channel
+   bench gave no full-scale gain at any corner. After the -5 to +5 mV step the held output
+   overshoots by about 0.5 mV (0.2% of the level) and returns within about 8 us, so the +5 mV
+   level moved 0.50, 0.39 and 0.50 mV over its averaged periods (41 to 49 us) at typ, slow_cold and
+   fast_hot, and at slow_hot the -5 mV level drifted 0.135 mV over 21 to 29 us. Read from the held
+   samples, the output was within 0.2 to 0.8% of its last value three transfers after the step.
+   At fast_hot two of four samples gave an offset of 4.7 and 11.4 uV and a tone of 0.11 and
+   0.30 uV, and in the other two the +1 mV level was within 1% for fewer than three periods before
+   the input stepped. At slow_cold one sample gave 4.9 uV and 0.09 uV, one +1 mV level moved
+   0.131 mV over its averaged periods, and two samples stopped with "timestep too small" at 13.1
+   and 25.1 us. The model agreed with the gain bench within 0.22, 0.33, 0.05 and 0.44 dB at typ,
+   slow_cold, slow_hot and fast_hot (model bench). The full-scale tail, the stops of the r3_cmc
+   model and the run time are what keep this build out of the tree.
+
+A one-flip-flop synchroniser met the wake-up stretch at three corners
+   At 500 kHz the synchroniser's flip-flop has most of a period to resolve before the counter
+   samples it, so one flip-flop is enough, and it takes one clock off the wake-up. With N_B = 2
+   the wake-up after a -5 mV read was 8.98 us at typ, slow_cold and slow_hot and 10.98 us at
+   fast_hot against the 10 us stretch (wakeup bench, extracted core, second build). This is the
+   third attempt at the stretch, after the two of the single-path CDS.
+
+The second build's transients cost four times the CPU time
+   A 54 us channel transient of the second build took about 700 s of CPU with eight running at once
+   (21,000 to 22,000 points at chgtol = 5e-15, against 9,700 to 10,400 at 1e-13), so a whole
+   sign-off run with its 50 mismatch samples would need about 875 CPU-minutes, close to two hours
+   on eight cores. The levels cannot be read much earlier: the +1 mV level is within 0.12 mV only
+   from about 19 us and the 0 V level from about 43 us, and each needs six periods after that.
