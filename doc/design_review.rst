@@ -177,9 +177,10 @@ reason that it is still open, and the bench or run that covers it.
      - The servo's lead resistor and C_f form a doublet of R2 2C_f = 29 us, and the bypass shorts
        only R1, so C_f leaves the bypass off its settled value (wake-up 25.98 us after a -5 mV read).
      - serious
-     - Open. Bypass switches to kp and kn, which short R1 and R2 together, and a switch across the
-       degeneration during the bypass were built for the two-path load and met the loop rows
-       there. They have not been run with the single-path CDS.
+     - Open in the tree. In the two-path build (history only) bypass switches to kp and kn short R1
+       and R2 together and the degeneration stays in, so the servo's transconductance is the same
+       in both modes. Its +1 mV level was within 0.12 mV from about 19 us in every sample that ran,
+       where a switch across the degeneration had left a 2.6% creep (offset bench, typ).
      - ``wakeup``; ``dc_loop`` in both modes; listed in ``signoff/pending``
    * - R13
      - The amplifier integrates on its load, so a single-path CDS reads every slope of aop - aon,
@@ -188,7 +189,9 @@ reason that it is still open, and the bench or run that covers it.
      - Open. A two-path CDS read a constant output current at 0.6% of what one path reads (CDS
        bench, typ), but in the whole channel it clipped at full scale (R20). A second build, with
        the pre-holds joined to x in reset and a 70 ns reset swap, kept 0.26% at typ and slow_cold
-       (CDS bench, schematic). In the whole channel only its gain bench has run, at typ.
+       (CDS bench, schematic). In the whole channel it gave offsets of 3.6 to 11.5 uV and tones of
+       0.09 to 0.23 uV over four samples at typ, but it is in the history only, because about one
+       transient in twenty stops inside the kit's rhigh model (design notes).
      - ``offset`` and ``tone`` over mismatch; listed in ``signoff/pending``
    * - R14
      - R loads the outputs in phi1 only, so every change of amplitude moves the period mean into
@@ -204,9 +207,10 @@ reason that it is still open, and the bench or run that covers it.
      - The servo's 2 uS cannot hold the load's mismatch current, about 0.26 uA sigma, so
        mean(aop - aon) reaches 0.38 V at 3 sigma and the CMFB loses control.
      - serious
-     - Open. Input tails of nine times the area and a servo with one shared tail brought the
-       largest mean of aop - aon over 30 samples at typ from 672 to 46 mV in a static core bench,
-       for the two-path load only.
+     - Open in the tree. Input tails of nine times the area and a servo with one shared tail
+       brought the largest mean of aop - aon over 30 samples at typ from 672 to 46 mV in a static
+       core bench, and with eight degeneration units a side the two-path channel held it within
+       54.4 mV over four samples at typ (offset bench, history only).
      - the attempt's static core bench over 30 samples at typ, not in the tree; the offset bench's
        mean of aop - aon comes with the fix; listed in ``signoff/pending``
    * - R16
