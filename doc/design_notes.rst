@@ -264,8 +264,9 @@ The two-path CDS of design review R12 to R20 was built twice. The first build cl
 scale. The second, with the pre-holds joined in reset, was brought into the whole channel with a
 re-sized core, a degenerated CMFB, a mirrored core layout, a clock generator that orders each edge
 and a model fitted to it. It meets the gain, wake-up, offset and tone rows wherever its transients
-run to their end, but its full-scale levels still move over their averaged periods, and about one
-transient in twenty stops with "timestep too small", so a sign-off run cannot be predicted yet.
+run to their end, but its full-scale levels still move over their averaged periods, and three of
+41 transients of its last development run stopped with "timestep too small", so a sign-off run
+cannot be predicted yet.
 Its netlists, benches, layout and model are in the history (the merges of the integration branch)
 and not in the tree, so the channel, its benches and every figure in the datasheet are those of the
 single-path CDS. Each figure below names its run.
@@ -433,12 +434,12 @@ Large steps across gate transitions stopped ngspice at the phase edges
    generator, trap integration or the chopper without junction areas on the channel bench. Ideal
    chopper switches ran past 14 us (that run was not followed to its end), the chopper's m = 3
    written out as separate instances moved the stop to a later edge, and a 1 Tohm shunt on every
-   node ran the gain bench to its end but stopped the channel bench at 7.1 us. trtol = 1 and chgtol = 1e-14 ran the gain and
-   channel benches to their end with about 18,500 points in 54 us against 9,700, and at 1e-14 the
-   wakeup bench still stopped at slow_hot (48.1 us). chgtol = 5e-15 ran that deck to its end with
-   21,439 points, and 1e-15 with 32,087 (all scratch runs
-   of the bench decks, one thread each on a loaded machine). The integration's decks run with
-   chgtol = 5e-15; the single-path decks in the tree keep the default.
+   node ran the gain bench to its end but stopped the channel bench at 7.1 us. trtol = 1 ran the
+   gain bench to its end with 18,380 points in 54 us against 9,700, and the default chgtol of 1e-14
+   the channel bench with 18,741, but at 1e-14 the wakeup bench still stopped at slow_hot
+   (48.1 us). chgtol = 5e-15 ran that deck to its end with 21,439 points, and 1e-15 with 32,087
+   (all scratch runs of the bench decks, one thread each on a loaded machine). The integration's
+   decks run with chgtol = 5e-15, and the single-path decks in the tree keep the default.
 
 The degeneration bypass left the servo short of charge when the bypass ended
    With a switch across the servo's degeneration during the bypass, the servo's transconductance
@@ -462,8 +463,8 @@ The servo's range over mismatch was close to its limit
    draws). The integration's core is drawn with eight units a side.
 
 The kit's rhigh model is where the transients stop
-   chgtol = 5e-15 did not end the stops: one transient in about twenty still stopped, the noise
-   bench at slow_hot at 34.1 us for one. On the channel deck that stopped at 5.13 us (slow_cold,
+   chgtol = 5e-15 did not end the stops: three of the 41 transients of the development run below
+   stopped, the noise bench at slow_hot at 34.1 us and two offset samples at slow_cold. On the channel deck that stopped at 5.13 us (slow_cold,
    schematic core, chgtol = 1e-13), every rhigh instance replaced by an ideal resistor of the same
    value with 5 fF to its body at each end ran to 54 us with 10,355 points. Ideal resistors in the
    clock generator alone moved the stop to 7.0 us, and the kit's model with its two parasitic

@@ -179,8 +179,8 @@ reason that it is still open, and the bench or run that covers it.
      - serious
      - Open in the tree. In the two-path build (history only) bypass switches to kp and kn short R1
        and R2 together and the degeneration stays in, so the servo's transconductance is the same
-       in both modes. Its +1 mV level was within 0.12 mV from about 19 us in every sample that ran,
-       where a switch across the degeneration had left a 2.6% creep (offset bench, typ).
+       in both modes. Its +1 mV level was within 0.12 mV from about 19 us in the four samples at
+       typ, where a switch across the degeneration had left a 2.6% creep (offset bench, typ).
      - ``wakeup``; ``dc_loop`` in both modes; listed in ``signoff/pending``
    * - R13
      - The amplifier integrates on its load, so a single-path CDS reads every slope of aop - aon,
@@ -190,8 +190,9 @@ reason that it is still open, and the bench or run that covers it.
        bench, typ), but in the whole channel it clipped at full scale (R20). A second build, with
        the pre-holds joined to x in reset and a 70 ns reset swap, kept 0.26% at typ and slow_cold
        (CDS bench, schematic). In the whole channel it gave offsets of 3.6 to 11.5 uV and tones of
-       0.09 to 0.23 uV over four samples at typ, but it is in the history only, because about one
-       transient in twenty stops inside the kit's rhigh model (design notes).
+       0.09 to 0.23 uV over four samples at typ, but it is in the history only, because its
+       full-scale levels still move and three of 41 transients stopped inside the kit's rhigh
+       model (design notes).
      - ``offset`` and ``tone`` over mismatch; listed in ``signoff/pending``
    * - R14
      - R loads the outputs in phi1 only, so every change of amplitude moves the period mean into
