@@ -27,7 +27,8 @@ iref        input      5 uA sunk into the IP, off in power-down
 pd          input      power-down, active high, asynchronous, high while vdd ramps
 outp, outn  output     held output, outp - outn = G (inp - inn), common mode at vcm, for a
                        load of 200 fF a side
-valid       output     asserted once the held output has settled after a release
+valid       output     asserted N_V = 6 counted clocks after a release; the held output can
+                       still be more than 1% from its final value then (Wake-up)
 ==========  =========  ====================================================================
 
 Operating conditions
@@ -47,12 +48,13 @@ reference              5 uA
 Operation
 ---------
 
-The held output changes only during the hold pulse H (10 to 20 ns after each rising edge of clk),
-so it can be sampled at any other time. After a release of pd the sequencer's reset is held until
-its gated rail is up, then released through a two-flip-flop synchroniser clocked by phi1. The CDS
-reset is held until the synchroniser releases, the servo's low-pass is bypassed for N_B = 2 further
-clocks, and ``valid`` is registered on the falling edge of the sixth counted clock (N_V = 6), so it
-never moves during H. ``pd`` drops ``valid`` at once and parks the phases with R closed.
+The held output is written during H (10 to 20 ns after each rising edge of clk). It also steps
+slightly at each falling edge, when R opens, and that step is part of the tone at f_ch. After a
+release of pd the sequencer's reset is held until its gated rail is up, then released through a
+two-flip-flop synchroniser clocked by phi1. The CDS reset is held until the synchroniser releases,
+the servo's low-pass is bypassed for N_B = 2 further clocks, and ``valid`` is registered on the
+falling edge of the sixth counted clock (N_V = 6), so it never moves during H. ``pd`` drops
+``valid`` at once and parks the phases with R closed.
 
 =====================  ===========  ============  ========
 Sequencer state        cds_hold     lpf_bypass    valid
@@ -73,7 +75,8 @@ source column says otherwise. The corners are typ (tt, 1.2 V, 27 C), slow_cold (
 slow passives), slow_hot (ss, 1.08 V, 100 C, slow passives) and fast_hot (ff, 1.32 V, 100 C, fast
 passives). A held level is the mean of four clock periods that agree with each other and with the
 two periods after them within 0.12 mV, the kT/C noise of one reading. Where a record still moved
-by more, the bench gives no figure and the table says by how much it moved.
+by more, the bench gives no figure and the table says by how much it moved, and a row that is seen
+to fail says so in words.
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``) from the records of the
 same run, and the layout picture by ``layout/core_png.py``.
 
@@ -102,19 +105,21 @@ same run, and the layout picture by ``layout/core_png.py``.
      - no figure (0.15 mV)
      - no figure (0.18 mV)
      - extracted core, channel
-   * - held output error when valid rises, -5 mV
+   * - held output error when valid rises, -5 mV, first release after power-up (fails after an
+       earlier read, +1 mV after a -5 mV read, see Wake-up)
      - <= 1%
      - 0.36%
      - no figure
      - no figure
      - no figure
      - extracted core, channel
-   * - wake-up to within 1%, +1 mV after a -5 mV read
+   * - wake-up to within 1%, +1 mV after a 23 us read at -5 mV and 1 us of power-down, against
+       the level 41 to 53 us after the release (see Wake-up)
      - <= 20 us (stretch 10)
-     - 25.98 us
-     - no figure (moves 0.14 mV)
-     - 25.98 us
-     - no figure (0.26 mV)
+     - fails, 25.98 us
+     - fails, the level moves 0.14 mV
+     - fails, 25.98 us
+     - fails, the level moves 0.26 mV
      - extracted core, wakeup
    * - input-referred noise at 1 kHz, estimate
      - <= 60 nV/rtHz (stretch 35)
@@ -123,12 +128,12 @@ same run, and the layout picture by ``layout/core_png.py``.
      - 27.6 nV/rtHz
      - 31.0 nV/rtHz
      - extracted core, noise
-   * - residual input offset, untrimmed, 30 samples
+   * - residual input offset, untrimmed, over mismatch
      - <= 100 uV
-     - no figure
+     - fails (30 samples)
+     - fails (10 samples)
      - 
-     - 
-     - 
+     - fails (10 samples)
      - extracted core, offset (over mismatch below)
    * - tone at f_ch, input-referred, 30 samples
      - <= 10 uV
@@ -206,25 +211,34 @@ Over mismatch
 The offset bench runs 30 fixed-seed mismatch samples at typ and ten each at slow_cold and
 fast_hot. In each sample the channel is released with 0 V input, read for offset and tone, powered
 down, and released again with +1 mV for the wake-up, the error when ``valid`` rises and the gain.
-No sample gives an offset, tone, gain, wake-up or error at ``valid``, because the 0 V level still
-moves while the DC servo re-centres after its bypass (design review R5). Over its averaged periods,
-10 to 18 us after the release, the held output moved 0.31 to 113 mV in the 30 samples at typ (5 uV
-to 1.9 mV referred to the input), 0.16 to 63 mV in the ten at fast_hot and 0.22 to 93 mV in
-the ten at slow_cold. The figure shows the held output of the 30 samples at typ from
-the release to the second power-down. The model puts the offset of the switches' charge injection
-at -4.5 uV and its spread over 1,000 draws of the switch charges at 0.02 uV, which leaves out the
-core's own mismatch and the servo.
+
+The offset fails at typ, slow_cold and fast_hot. The DC servo re-centres the amplifier's own offset
+for tens of us after its bypass, and the CDS reads that slope as signal (design review R5, R13).
+Over the averaged periods, 10 to 18 us after the release, the held 0 V level moved 0.31 to 113 mV in
+the 30 samples at typ (5 uV to 1.9 mV referred to the input), 0.16 to 63 mV in the ten at fast_hot
+and 0.22 to 93 mV in the ten at slow_cold. In some samples the held 0 V level is therefore beyond
+100 uV referred to the input while it still moves. The wake-up and the error when ``valid`` rises
+fail for the same reason, because in some samples the held +1 mV output is still more than 1% from
+its final value when ``valid`` rises and 20 us after the release. The tone and the gain have no
+figure, because the bench reads them only from settled levels. The figure shows the held output of
+the 30 samples at typ from the release to the second power-down. The model puts the offset of the
+switches' charge injection at -4.5 uV and its spread over 1,000 draws of the switch charges at 0.02
+uV, which leaves out the core's own mismatch and the servo.
 
 .. image:: offset_samples.png
 
 Wake-up
 -------
 
-The wakeup bench reads -5 mV, powers the channel down and releases it with +1 mV. The held output
-enters and stays within 1% of its final level 25.98 us after the release at typ and at slow_hot,
-above the 20 us limit, while ``valid`` rises 17 us after the release. At slow_cold and fast_hot the
-final level, read 41 to 53 us after the release, still moves 0.14 and 0.26 mV over its averaged
-periods, so those corners give no figure. The last 1% is the servo's re-centring after its bypass.
+The wake-up fails at every corner. The wakeup bench reads -5 mV for 23 us after a release, powers
+the channel down for 1 us and releases it with +1 mV. Its final level is the held output 41 to 53
+us after the release. After an earlier read that level is not yet the settled +1 mV level, because
+the held output overshoots the level of a read without that history and returns over tens of us
+while the servo re-centres after its bypass (design review R5, R14). The wake-up is longer after a
+longer read. Against that level the held output enters and stays within 1% 25.98 us after the
+release at typ and at slow_hot, above the 20 us limit. ``valid`` rises 17 us after the release,
+while the held output is still more than 1% from that level. At slow_cold and fast_hot
+the level still moves 0.14 and 0.26 mV over its averaged periods, and the row fails there too.
 The model, which leaves that tail out, gives 15.98 us at every corner. Two attempts at the 10 us
 stretch row (a one-flip-flop synchroniser with N_B = 1, and the same with a faster servo during the
 bypass) left the held output 15 and 33% short 10 us after the release.
@@ -292,9 +306,9 @@ Open items
 ----------
 
 The DC servo still re-centres for tens of us after its bypass and after every change of input
-(design review R5). Its tail sets the wake-up (25.98 us against 20 us), keeps the full-scale levels
-moving at slow_cold, slow_hot and fast_hot, and keeps every mismatch sample from settling, so the
-offset and tone over mismatch have no figure yet. The R timing that would cut the planted R-line
-coupling (design review R9) is not in the clock generator. These rows, with the run time of the
-sign-off run, stand in ``signoff/pending`` with their figures, and the attempts at each are in the
-design notes.
+(design review R5). Its tail makes the wake-up fail (25.98 us against 20 us after a 23 us read),
+keeps the full-scale levels moving at slow_cold, slow_hot and fast_hot, and makes the offset, the
+wake-up and the error when ``valid`` rises fail over mismatch, while the tone over mismatch has no
+figure yet. The R timing that would cut the planted R-line coupling (design review R9) is not in the
+clock generator. These rows, with the run time of the sign-off run, stand in ``signoff/pending``
+with their figures, and the attempts at each are in the design notes.

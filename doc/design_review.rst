@@ -251,3 +251,9 @@ reason that it is still open, and the bench or run that covers it.
        capacitors, smaller pre-holds and a CMFB that senses the full swing linearly are next.
      - ``function_typ`` and ``function_corners`` once the two paths are in the channel
 
+   * - R21
+     - The wakeup bench takes one history's level 41 to 53 us after release as final, and valid
+       rises after N_V clocks, so neither marks a settled output.
+     - serious
+     - Open with R5. The rows state their case and fail.
+     - ``wakeup``

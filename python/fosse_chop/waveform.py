@@ -104,8 +104,9 @@ def value_at(time, signal, when):
 def held_samples(time, held, clock, vdd, lead=50e-9):
     """The held output once per period, read just before each rising clock edge.
 
-    The CDS output changes only during the hold pulse after a rising edge, so
-    the value a little before the next rising edge is the settled sample.
+    The CDS output is written during the hold pulse after a rising edge and
+    steps slightly when R opens at the falling edge, so the value a little
+    before the next rising edge is the period's sample.
     Returns (edge_times, values), where values[i] is the output held over the
     period that ends at edge_times[i].
     """

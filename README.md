@@ -37,11 +37,11 @@ datasheet is `doc/datasheet.rst`.
 |---|---|---|---|---|---|
 | settled gain | >= 30 dB | 35.35 dB | 33.65 dB | slow_hot | gain |
 | full-scale gain of the whole channel after valid | >= 30 dB | 35.35 dB | no figure | +-5 mV levels move 0.15 to 0.30 mV at the other corners | channel |
-| held output error when valid rises | <= 1% | 0.36% | no figure | as the full-scale gain | channel |
-| wake-up to within 1%, 1 mV input, after a -5 mV read | <= 20 us (stretch 10) | 25.98 us | 25.98 us | slow_hot; no figure at slow_cold and fast_hot | wakeup |
+| held output error when valid rises, -5 mV, first release after power-up | <= 1% | 0.36% | no figure | as the full-scale gain; fails after an earlier read (+1 mV after a -5 mV read) | channel |
+| wake-up to within 1%, +1 mV after a 23 us read at -5 mV and 1 us of power-down | <= 20 us (stretch 10) | fails, 25.98 us | fails | 25.98 us at slow_hot, against the level 41 to 53 us after the release, which after an earlier read is not yet the settled +1 mV level; fails at slow_cold and fast_hot, where that level still moves 0.14 and 0.26 mV; longer after a longer read | wakeup |
 | input-referred noise at 1 kHz, estimate | <= 60 nV/rtHz (stretch 35) | 24.4 nV/rtHz | 31.0 nV/rtHz | fast_hot | noise |
-| residual input offset, untrimmed | <= 100 uV | | no figure | 0 V level moves 0.31 to 113 mV in the 30 samples | offset |
-| input-referred tone at f_ch | <= 10 uV rms | | no figure | as the offset | offset |
+| residual input offset, untrimmed | <= 100 uV | fails | fails | typ, slow_cold and fast_hot, where in some samples the held 0 V level is beyond 100 uV referred to the input while it still moves (0.31 to 113 mV at the output, up to 1.9 mV at the input, over the 30 samples at typ) | offset |
+| input-referred tone at f_ch | <= 10 uV rms | | no figure | read only from a settled 0 V level | offset |
 | power-down current, clock running | <= 300 nA | | 161 nA | fast_hot | powerdown |
 | active supply current | <= 150 uA | 63.8 uA | | typ | supply |
 | CMFB phase margin, R closed and open | >= 45 deg | 71.7 deg | 71.7 deg | typ | cmfb_loop (schematic core) |
@@ -53,7 +53,8 @@ datasheet is `doc/datasheet.rst`.
 | sequencer testbench and reset test | 0 failures | 0 and 0 | | | logic |
 | sequencer setup and hold slack, 5% derate | >= 0 ns | | 19.37 ns and 0.133 ns | slow and fast | flow |
 | sequencer routing and DRC violations | 0 | 0 | | | flow |
-| offset, tone, wake-up, valid error and gain over mismatch (project rows) | as above | no figure | | no sample settles | offset |
+| wake-up and valid error over mismatch (project rows) | as above | fails | | in some samples the held +1 mV output is still more than 1% from its final value when valid rises and 20 us after the release | offset |
+| gain over mismatch (project row) | >= 30 dB | no figure | | read only from settled levels | offset |
 
 The drawn core has zero DRC errors, matches its schematic (82 devices, 15 ports), covers 74,363 um2
 and passes `signoff/core.toml` with SIGNOFF PASS. The four planted faults are caught: the chopper's
@@ -115,7 +116,7 @@ calls `make test` and prints `signoff/pending`.
 | iref | input | 5 uA sunk into the IP, off in power-down |
 | pd | input | power-down, active high, asynchronous, high while vdd ramps |
 | outp, outn | output | held CDS output around vcm, outp - outn = +G (inp - inn) |
-| valid | output | high once the held output has settled after wake-up |
+| valid | output | asserted N_V = 6 counted clocks after a release; the held output can still be more than 1% from its final value then (datasheet, Wake-up) |
 
 ## Tree
 
