@@ -255,5 +255,5 @@ reason that it is still open, and the bench or run that covers it.
      - The wakeup bench takes one history's level 41 to 53 us after release as final, and valid
        rises after N_V clocks, so neither marks a settled output.
      - serious
-     - Open with R5. The rows state their case and fail.
-     - ``wakeup``
+     - Open with R5. The rows fail.
+     - no bench, ``signoff/pending`` only
